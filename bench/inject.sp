@@ -1,0 +1,62 @@
+* inject: one pulse pair after one free frame, against the crystal's extrema (ngspice deck)
+*
+* The whole circuit (bench/whole.sp's fixture, sources and loads) started at the settled amplitude of the
+* corner's VDDL (model/budget.py's start state), at a rising zero crossing of v(XA)-v(XB), with the
+* sequencer in injection mode and CLKS low at count k0: the pair fires after 7 - k0 free periods (one
+* free frame from k0 = 0). Run 1 starts at k0 = 0, run 2 at k0 = 1; both write their samples, and
+* bench/measure_inject.py prints the valley and peak pulses' centre errors (pulse centre at VDD/2 minus
+* the nearest extremum, the motional current's zero crossing), centre_error_us (the worse magnitude of
+* run 1), tpulse_us (the longer gate pulse) and start_diff_us (largest change of a centre error between
+* the two start states; design review 8). Trapezoidal integration, 100 ns step limit.
+.include bench/xtal.sp
+.include bench/xtal_start.inc
+.include ip/nagtick.sp
+.param vcm={vddl/2}
+.param k0=0
+* count bit 0 of the start state (k0 = 0 or 1); bits 1 and 2 are 0
+.param q0={k0}
+
+Xdut XA XB CLK32K CLK4K EN IBIAS VDD VDDL 0 nagtick
+Xxtal XA XB xtal
+
+Vdd VDD 0 {vdd}
+Vddl VDDL 0 {vddl}
+Ib 0 ibs 1n
+Rib ibs 0 10g
+Vib ibs IBIAS 0
+Ven ens 0 {vdd}
+Ren ens EN 10k
+Cen EN 0 50f
+Cl32 CLK32K 0 20f
+Cl4 CLK4K 0 20f
+
+.ic v(XA)={vcm} v(XB)={vcm} v(xxtal.m2)={vcm+xtal_i0_settled*36k}
+.ic v(xdut.xcore.xsl.vr)={vdd} v(xdut.xcore.xsl.vc)=0.1 v(xdut.xcore.xsl.dir)=0 v(xdut.xcore.xsl.dirb)={vdd}
+.ic v(xdut.xcore.xsl.x)={vdd} v(xdut.xcore.xsl.y)=0 v(xdut.xcore.xsl.z)={vdd}
+* sequencer: injection mode, count k0 (0 or 1), CLKS low
+.ic v(xdut.xseq.xq0_reg.net5)={q0*vdd} v(xdut.xseq.xq0_reg.net2)={(1-q0)*vdd} v(xdut.xseq.xq0_reg.net4)={(1-q0)*vdd} v(xdut.xseq.xq0_reg.net6)={q0*vdd}
+.ic v(xdut.xseq.xq1_reg.net5)=0 v(xdut.xseq.xq1_reg.net2)={vdd} v(xdut.xseq.xq1_reg.net4)={q0*vdd} v(xdut.xseq.xq1_reg.net6)={(1-q0)*vdd}
+.ic v(xdut.xseq.xq2_reg.net5)=0 v(xdut.xseq.xq2_reg.net2)={vdd} v(xdut.xseq.xq2_reg.net4)=0 v(xdut.xseq.xq2_reg.net6)={vdd}
+.ic v(xdut.xseq.xsun_reg.net5)={vdd} v(xdut.xseq.xsun_reg.net2)=0 v(xdut.xseq.xsun_reg.net4)={vdd} v(xdut.xseq.xsun_reg.net6)=0
+.ic v(xdut.xseq.xu_lat.qint)=0 v(xdut.xseq.xu_lat.qint_b)={vdd}
+
+* Trapezoidal integration (Gear damps the crystal). trtol=1, reltol=1e-4 and chgtol=1e-17: with coarser
+* steps trapezoidal ringing flips the flip-flops' slave latches on falling CLKS edges and the count
+* advances on both edges; rshunt=1e13 gives the cells' stacked nodes a floor conductance (about 0.14 pW a
+* node), which bench/xtal.sp cancels on the crystal's inner nodes (docs/design-notes.md, note 10).
+.options method=trap trtol=1 chgtol=1e-17 rshunt=1e13 reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save XA XB i(l.xxtal.ls) xdut.gv xdut.gp
+tran 5n 274.658203125u 0 100n
+let ils = i(l.xxtal.ls)
+wrdata inject0.dat ils v(xdut.gv) v(xdut.gp)
+alterparam k0=1
+reset
+tran 5n 274.658203125u 0 100n
+let ils = i(l.xxtal.ls)
+wrdata inject1.dat ils v(xdut.gv) v(xdut.gp)
+.endc
+.end

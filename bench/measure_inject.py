@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Figures of the inject bench (bench/inject.sp) from its two runs' samples (inject0.dat, inject1.dat).
+
+Each file holds time, the motional current ils and the driver gate pulses v(xdut.gv), v(xdut.gp). XA's
+valleys are the falling zero crossings of ils, its peaks the rising ones. Each run must hold exactly one
+valley pulse (GV) followed by one peak pulse (GP); their centres (midpoints at VDD/2) are compared with the
+nearest valley and peak.
+
+Printed figures (name = number):
+  centre_v_us, centre_p_us  run 1's valley and peak pulse centre minus the extremum (signed, us)
+  centre_error_us           the larger magnitude of the two (the specification's row)
+  tpulse_us                 the longer of run 1's two gate pulses at VDD/2
+  start_diff_us             largest change of a centre error between run 1 (count 0) and run 2 (count 1)
+
+Usage: measure_inject.py [DIR] [--vdd V]  (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD). A missing file, a
+missing column or a run without exactly one pulse of each kind exits with status 1.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure_whole import MeasureError, crossings, pulses  # noqa: E402
+
+HEADER = {"time": "time", "ils": "ils", "v(xdut.gv)": "gv", "v(xdut.gp)": "gp"}
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no file {path}")
+    with open(path) as f:
+        names = [HEADER.get(h.lower(), h.lower()) for h in f.readline().split()]
+    if sorted(names) != sorted(HEADER.values()):
+        raise MeasureError(f"{path}: columns {names}, expected {sorted(HEADER.values())}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed line: {e}")
+    if data.shape[1] != len(names) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or non-finite samples")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def pair(d, vdd):
+    """(valley centre error, peak centre error, longer pulse width) of the run's single pulse pair."""
+    t = d["time"]
+    gv = pulses(t, d["gv"], 0.5 * vdd)
+    gp = pulses(t, d["gp"], 0.5 * vdd)
+    if len(gv) != 1 or len(gp) != 1:
+        raise MeasureError(f"{len(gv)} valley and {len(gp)} peak pulses, expected one of each")
+    if not gv[0][0] < gp[0][0]:
+        raise MeasureError("the peak pulse comes before the valley pulse")
+    valleys = crossings(t, d["ils"], 0.0, False)
+    peaks = crossings(t, d["ils"], 0.0, True)
+    if not len(valleys) or not len(peaks):
+        raise MeasureError("the motional current has no zero crossing")
+    out = []
+    for (a, b), ext in ((gv[0], valleys), (gp[0], peaks)):
+        c = 0.5 * (a + b)
+        out.append(c - ext[np.argmin(np.abs(ext - c))])
+    out.append(max(gv[0][1] - gv[0][0], gp[0][1] - gp[0][0]))
+    return out
+
+
+def measure(d0, d1, vdd):
+    v0, p0, w0 = pair(d0, vdd)
+    v1, p1, _ = pair(d1, vdd)
+    return {
+        "centre_v_us": v0 * 1e6,
+        "centre_p_us": p0 * 1e6,
+        "centre_error_us": max(abs(v0), abs(p0)) * 1e6,
+        "tpulse_us": w0 * 1e6,
+        "start_diff_us": max(abs(v1 - v0), abs(p1 - p0)) * 1e6,
+    }
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("dir", nargs="?", default=None)
+    ap.add_argument("--vdd", type=float, default=None)
+    a = ap.parse_args(argv)
+    try:
+        folder = a.dir or os.environ["SIGNOFF_DIR"]
+        vdd = a.vdd if a.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        fig = measure(load(os.path.join(folder, "inject0.dat")), load(os.path.join(folder, "inject1.dat")), vdd)
+    except KeyError as e:
+        print(f"measure_inject: {e} is not set and no argument gives it", file=sys.stderr)
+        return 1
+    except MeasureError as e:
+        print(f"measure_inject: {e}", file=sys.stderr)
+        return 1
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

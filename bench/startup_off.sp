@@ -1,0 +1,58 @@
+nagtick_startup bench, start-up off: pin leakage, supply power and pin loading with SU low
+* Figures (one line each, "name = number"):
+*   leak_xa_pa, leak_xb_pa   |DC current| into each pin, pins held at VDDL/2
+*   off_power_pw  VDD*I(VDD) + VDDL*I(VDDL)
+*   gxa_off_ns, cxa_off_ff   conductance and capacitance of XA to ground at 32.768 kHz (XB held)
+*   gxb_off_ns, cxb_off_ff   the same for XB (XA held): what the block adds to the crystal's load
+*                 in injection mode (a conductance G to ground adds about G/(w*2 pF)^2/4 to its 36 kohm)
+* The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
+
+Xoff xa xb su ibsu vdd vddl 0 nagtick_startup
+Vdd vdd 0 dc {vdd}
+Vddl vddl 0 dc {vddl}
+* SU low through 10 kohm
+Rsu su 0 10k
+* IB_SU: the core sinks 4 nA through an NMOS mirror output (long devices); with nothing to draw from when
+* the block is off, it falls to VSS
+Iref 0 nref 4n
+XKR nref nref 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKS ibsu nref 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the pins held at the common mode by ideal sources (the driver's average in injection)
+Vxa xa 0 dc {vddl/2} ac 1
+Vxb xb 0 dc {vddl/2} ac 0
+
+* The off block's inner nodes are held by fA of leakage only (the node under CO by a reverse junction, GP
+* through the pseudo-resistor at 1e-17 S): the operating point fails in corners and mismatch samples unless
+* every node has 0.3 pS to ground. abstol 1 fA: the default 1 pA would accept any voltage on such nodes.
+* The aid's own currents count in the figures (0.3 pS x V^2 on each node and device-internal node: ~8 pW
+* of off_power_pw at tt, ~20 fA of each leak), so they are upper bounds.
+.option gshunt=3e-13 abstol=1e-15
+
+.control
+* no transient fallback for an operating point that fails: such a run must stop with an error
+optran 1 1 1 0 0 0
+save v(vdd) v(vddl) i(vdd) i(vddl) i(vxa) i(vxb)
+op
+let leak_xa_pa = 1e12*abs(i(vxa))
+let leak_xb_pa = 1e12*abs(i(vxb))
+let off_power_pw = -1e12*(v(vdd)*i(vdd) + v(vddl)*i(vddl))
+echo "leak_xa_pa = $&leak_xa_pa"
+echo "leak_xb_pa = $&leak_xb_pa"
+echo "off_power_pw = $&off_power_pw"
+* admittance of XA to ground with XB held, then of XB with XA held
+ac lin 1 32768 32768
+let ya = -i(vxa)
+let gxa_off_ns = 1e9*real(ya)
+let cxa_off_ff = 1e15*imag(ya)/(2*pi*32768)
+echo "gxa_off_ns = $&gxa_off_ns"
+echo "cxa_off_ff = $&cxa_off_ff"
+alter vxa ac = 0
+alter vxb ac = 1
+ac lin 1 32768 32768
+let yb = -i(vxb)
+let gxb_off_ns = 1e9*real(yb)
+let cxb_off_ff = 1e15*imag(yb)/(2*pi*32768)
+echo "gxb_off_ns = $&gxb_off_ns"
+echo "cxb_off_ff = $&cxb_off_ff"
+.endc
+.end

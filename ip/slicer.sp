@@ -1,0 +1,120 @@
+* nagtick_slicer: T/4-delay slicer. XA is AC-coupled (MIM) into the gates of the push-pull ramp devices
+* MN and MP, each biased through a pseudo-resistor from a diode of its own polarity. Each ramp device
+* sits on a source device (MNs, MPs) that mirrors the bias diode, so the ramp current saturates at the
+* bias-defined I_SL, and behind a cascode (MCN, MCP) that keeps the ramp node VR at high impedance.
+* XA's rising crossing turns MN on and MP off: VR falls from the top rail and, about T/4 later, passes
+* the low detector's threshold; XA's falling crossing sends VR up through the high detector's threshold.
+* The two detectors (split thresholds, about 0.15 V and VDD-0.2 V) feed a C-element with a starved
+* keeper, which regenerates; three inverters give CLKS: it rises near XA's peaks and falls near XA's
+* valleys. With EN low (or no bias) the low detector is held low and the C-element node high: CLKS low.
+*
+* Ports
+*   XA    crystal pin (AC-coupled only: no DC path into the pin)
+*   CLKS  rail-to-rail clock to the sequencer
+*   ISL   0.25 nA sunk by the bias tree from the P-side diode stack: the slicer's only reference
+*   EN    VDD logic, low = off
+*
+* Device sizing notes (figures from single-block runs at tt; see docs/design-notes.md):
+*   - nA subthreshold: W 1 um, L 1 um conducts 0.25 nA at VGS 0.034 V (NMOS) and VSG 0.15 V (PMOS).
+*   - Pseudo-resistors W 0.5 um, L 0.13 um (about 2e10 ohm): high enough for a 3 ms coupling time
+*     constant with the 150 fF MIM, low enough that the ramp devices' gate leakage (0.2-0.4 pA) shifts
+*     the bias by only a few mV. Their n-well goes to VDD on the P side (a well at the gate voltage
+*     leaked to substrate and pulled the gate 0.5 V down).
+*   - MP and MPs are twice as wide as MN and MNs: equal widths gave a 3.3 us / 9.9 us delay asymmetry
+*     (the NMOS ramp is stronger at these currents); 6 um against 3 um gave 6.6 us / 7.5 us.
+*   - MC (VR's MIM capacitor, 1.3 um x 1.3 um) sets the delay: about 6.6 us from XA's crossing to
+*     CLKS at 135 mV differential, 7.3 us at 100 mV.
+.subckt nagtick_slicer XA XB CLKS ISL EN VDD VSS wn=3 wp=8
+* P-side diode stack, fed by ISL: BP is the PMOS current-source line, ISL itself the P cascode line
+XMPd BP BP VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPd2 ISL ISL BP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* local PMOS mirror (1:1) feeding the N-side diode stack: BN is the NMOS source line, BN2 the N cascode line
+XMPm BN2 BP VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNd2 BN2 BN2 BN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNd BN BN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* AC coupling: 10 um x 10 um MIM (150 fF) from each pin into the gate of its pair device
+XC1 XA G1 cap_cmim w=10u l=10u
+XC2 XB G2 cap_cmim w=10u l=10u
+* pseudo-resistors from the N cascode line BN2 (about 0.22 V) to each gate
+XR1a BN2 BN2 R1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR1b G1 G1 R1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR2a BN2 BN2 R2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR2b G2 G2 R2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tail: 2x the BN diode, 0.5 nA
+XMT TAIL BN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pair
+XM1 D1 G1 TAIL VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM2 VC G2 TAIL VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* mirror load: MN1's current is pushed into VR
+XML1 D1 D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2 VC D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ramp direction DIR: a C-element of VC and Z (= not CLKS). DIR goes high (ramp down, towards the
+* CLKS rising edge) when VC is high and CLKS low, low (ramp up) when VC is low and CLKS high, and holds
+* otherwise: a crossing that comes back before the edge (a short lobe, as after a valley pulse from a
+* small amplitude) can't reverse the ramp, so the edge is late but never lost.
+XDp1 DP1 VC VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDp2 DIRB Z DP1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDn2 DIRB Z DN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDn1 DN1 VC VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDip DIR DIRB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDin DIR DIRB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* DIR's keeper, starved at 0.5 nA (2x the diodes) so that VC's slow edge meets little resistance
+XDkp DIRB DIR DK1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDkpl DK1 BP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDkn DIRB DIR DK2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDknl DK2 BN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ramp stage: DIR switches MN and MP fully; each sits on a source device that mirrors the bias diode, so
+* the ramp current is the bias-defined I_SL (0.5 nA) in both directions
+XMNs NS BN VSS VSS sg13_lv_nmos w={wn*1e-6} l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN VRN DIR NS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMCN VR BN2 VRN VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPs PS BP VDD VDD sg13_lv_pmos w={wp*1e-6} l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP VRP DIR PS VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMCP VR ISL VRP VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VR's capacitor: MIM 1.3 um x 1.3 um (2.7 fF; about 5 fF with the drains and detector gates). A MOS gate
+* here leaks through its oxide whenever VR sits near VDD.
+XMC VR VSS cap_cmim w=1.9u l=1.9u
+* low detector: minimum NMOS input against a PMOS source limited to 0.5 nA (2x BP), with a series PMOS
+* input so that no current flows once VR is near VDD. A is high only while VR is below about 0.15 V.
+XDNl A1 BP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDNp A VR A1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDNn A VR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* EN low: A held high (with B, below, the C-element then pulls X low)
+XDNe A EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* high detector: the mirror image; B is high only while VR is below about VDD - 0.2 V
+XDPp B VR VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDPn B VR B1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDPl B1 BN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* EN low: B held high
+XDPe B EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* C-element on A and B: X falls when both are high (VR low), rises when both are low (VR high)
+XCp1 X1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCp2 X B X1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCn2 X B X2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCn1 X2 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* keeper from Y back to X, starved at about 2.5 nA (10x the diodes): the C-element's stack overcomes
+* it, and once Y moves it pushes X the same way (regeneration)
+XKp X Y K1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKpl K1 BP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKn X Y K2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKnl K2 BN VSS VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* S5: X -> Y, starved at about 5 nA (20x the diodes) while X is still slow
+XS5p Y X S5P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS5pl S5P BP VDD VDD sg13_lv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XS5n Y X S5N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS5nl S5N BN VSS VSS sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* S6: Y -> Z, minimum inverter (a long-channel one here slowed the regeneration and cost more)
+XS6p Z Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS6n Z Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* S8: W -> CLKS, sized for edges under 2.5 ns into the sequencer's clock and gate inputs
+XS8p CLKS Z VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+XS8n CLKS Z VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* --- estimated wire loads (schematic only; removed once the core is drawn) ---
+CW1 VR VSS 0.5f
+CW2 G1 VSS 0.3f
+CW3 G2 VSS 0.3f
+CW4 X VSS 0.3f
+CW5 CLKS VSS 1f
+CW6 BP VSS 1f
+CW7 BN VSS 1f
+.ends nagtick_slicer

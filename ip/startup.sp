@@ -1,0 +1,196 @@
+* nagtick_startup: Pierce start-up amplifier of nagtick (IHP SG13G2, sg13_lv devices, cap_cmim)
+*
+* Ports: XA, XB crystal pins; SU start-up enable (VDD logic, high = on); IB_SU bias input (the core sinks
+* 4 nA from it); VDD 1.08-1.32 V; VDDL 0.135-0.165 V; VSS.
+*
+* Choice: an amplifier fed from VDD and AC-coupled to the pins, the pins biased to VDDL/2, rather than an
+* inverter fed from VDDL. Reasons:
+* - gm comes from the bias current, so it holds over the corners. From VDDL an inverter runs on
+*   subthreshold leakage at |VGS| = 75 mV: an lv NMOS needs 0.20 V (slow) to 0.035 V (fast) of VGS for the
+*   same 10 nA, a spread of more than 100x in gm, and it can take no bias current.
+* - the pins' DC is set only by weak elements to a VDDL/2 reference (VCM), never by the amplifier, so the
+*   common mode stays at VDDL/2 +- 25 mV at any amplitude and hand-over leaves no step on the slicer's input.
+*
+* On (SU high): the PMOS MPG (gate GP, fed from XA through CI) drives D; D reaches XB through CO. GP is
+* self-biased from D through an anti-parallel pseudo-resistor, the NMOS load is a cascoded mirror of the
+* bias. Each pin goes to VCM through one NMOS (MB) whose gate follows its pin by k = CK/(CK+CG) = 0.64,
+* about n/2: the element's current is then an odd function of the pin swing (2*IF*sinh(dv/2UT)), so it does
+* not rectify and the pins' DC does not move with amplitude. A weak NMOS pair across the pins (CL) limits
+* the amplitude. VCM = UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
+* Off (SU low): bias, amplifier, VCM generator, pin elements and clamp have no current; CO is cut from D by
+* a PMOS switch; the pin elements' far side (VCM) floats at the pins' own common mode, cut from the VCM
+* generator by a switch whose far side is parked at VDDL/2 by a PMOS divider. Only gate-tracking caps and
+* off devices touch the pins.
+*
+* Unit devices: PMOS mirror unit w=0.5 l=4 (1 nA of the 4 nA input each, 2 um2 for matching); NMOS unit
+* w=0.5 l=2 (long: matching; its low threshold does not matter, see the cascode note); min-L NMOS
+* (w=0.15 l=0.13) where a high threshold is wanted (replica and pin elements: least leakage when off).
+.subckt nagtick_startup XA XB SU IB_SU VDD VDDL VSS
+
+* ---- SU complement (SUB = not SU) ----
+* minimum devices: only gates load SUB; the NMOS pair is stacked to halve its leakage from VDD when SU is low
+XIP SUB SU VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN1 SUB SU NINV VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN2 NINV SU VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ---- bias input: IB_SU (4 nA sunk by the core) through MD, four mirror units ----
+* MPI passes IB_SU only when on (pin stays at PB = 0.75-1.17 V, above the core's 0.2 V compliance)
+XMPI PB SUB IB_SU VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* MPU holds PB at VDD when off: every mirror output then has VSG = 0 (minimum size: its gate leaks from VDD)
+XMPU PB SU VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1 PB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2 PB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD3 PB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4 PB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- NMOS load reference, 2 nA (two units) into a stacked diode pair ----
+* NB sets VBN; NCB stacked on it sets the cascode gate VBC, so the load NL sees the same VGS and VDS as NB
+* (VDS = VBN): the 1:5 ratio holds even at fast, where VBN is only 27 mV and nothing is saturated
+XMB1 VBC PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB2 VBC PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNCB VBC VBC VBN VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNB VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- amplifier ----
+* MPS: supply switch, off when SU is low (w=0.3 l=1: drops <1 mV at 10 nA, leaks little with VSG = 0)
+XMPS SP SUB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* MPG: gm device, 10 nA in weak inversion (gm 330 nS at tt, gm/ID 31/V); W/L = 2 keeps VSG = 0.17-0.32 V,
+* so D = GP sits 0.15 V or more below VDD at every corner; 8 um2 of gate (18 fF) against CI = 0.49 pF
+XMPG D GP SP VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS load: five units (10 nA), cascoded by five units on VBC: output conductance ~1 nS at D
+XNC1 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNC2 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNC3 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNC4 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNC5 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNL1 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNL2 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNL3 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNL4 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNL5 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* self-bias D -> GP: anti-parallel diode-connected PMOS, 2.7 Gohm (fast) to 55 Tohm (slow) near 0 V.
+* At 32.768 kHz D moves only ~3x GP (D is loaded by CO and the pins), so even 2.7 Gohm takes <1 % of the
+* input; l=2 rather than longer: at slow the diodes' exponential law keeps D in range for up to 10 pA of
+* stray current at GP (l=10 failed at 1 pA)
+XPR1 D GP GP VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR2 GP D D VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* CI: XA to GP, 18x18 um (0.49 pF): 96 % of XA reaches GP; bottom plate on the pin
+XCI GP XA cap_cmim w=18u l=18u
+* SD cuts CO from D when off (D then falls to VSS, so SD sees VSG = -1.1 V: XB loses no charge through CO)
+XSD DC SUB D VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* CO: D to XB, 18x18 um (0.49 pF): against ~40 fF at D it passes ~90 % of the output current into XB
+XCO DC XB cap_cmim w=18u l=18u
+
+* ---- pin-element replica: 4 nA (four units) into NR (VR) with NRR stacked on it (VRR) ----
+* min-L NR: VR = 0.14-0.40 V, well above the off level (~0), so the elements below leak ~1/20 of their
+* on current when off; NRR (10x NR's width) sets VRR so that the 4-stack GA/GB conducts ~1/40 of 4 nA
+XMR1 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR2 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR3 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR4 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRR VRR VRR VR VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XNR1 VR VR NNR1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNR2 NNR1 VR NNR2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNR3 NNR2 VR NNR3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNR4 NNR3 VR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ---- pin bias, XA: MB from XA to VCM, its gate GBA tracking XA ----
+* BA1: one min-L device, 7-10 nS at VCM (pins settle in 2-4 ms after power-up; costs ~25 kohm of Re Z)
+XBA1 XA GBA NBA1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBA2 NBA1 GBA NBA2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBA3 NBA2 GBA NBA3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBA4 NBA3 GBA VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* CKA 9.5x9.5 um (135 fF) over CGA 7x7 um (74 fF) + ~3 fF of gate: k = 0.64 = n/2 of a min-L NMOS
+XCKA GBA XA cap_cmim w=9.5u l=9.5u
+XCGA GBA VSS cap_cmim w=7u l=7u
+* GA1-4: DC path VR -> GBA, 4-stack on VRR: 1-10 nS, below w*(CK+CG) = 43 nS at 32.768 kHz (k kept)
+XGA1 GBA VRR NGA1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA2 NGA1 VRR NGA2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA3 NGA2 VRR NGA3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA4 NGA3 VRR NGA4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA5 NGA4 VRR NGA5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA6 NGA5 VRR NGA6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA7 NGA6 VRR NGA7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGA8 NGA7 VRR VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* PDA: GBA to VSS when off (minimum: its gate at VDD leaks ~7 pA at tt when off)
+XPDA GBA SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ---- pin bias, XB: the same ----
+XBB1 XB GBB NBB1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBB2 NBB1 GBB NBB2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBB3 NBB2 GBB NBB3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBB4 NBB3 GBB VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCKB GBB XB cap_cmim w=9.5u l=9.5u
+XCGB GBB VSS cap_cmim w=7u l=7u
+XGB1 GBB VRR NGB1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB2 NGB1 VRR NGB2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB3 NGB2 VRR NGB3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB4 NGB3 VRR NGB4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB5 NGB4 VRR NGB5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB6 NGB5 VRR NGB6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB7 NGB6 VRR NGB7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGB8 NGB7 VRR VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDB GBB SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ---- amplitude clamp across the pins ----
+* 2-stack of min-L devices on VR: ~5 nS small-signal (costs ~30 kohm of Re Z), odd in XA-XB so it does
+* not rectify, 2*IF*sinh(v/UT) at large swing: start-up settles at ~100-200 mV differential.
+* Stacked: when off it leaks a quarter as much
+XCL1 XA VR NCL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL2 NCL1 VR NCL2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL3 NCL2 VR NCL3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL4 NCL3 VR NCL4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL5 NCL4 VR NCL5 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL6 NCL5 VR NCL6 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL7 NCL6 VR NCL7 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCL8 NCL7 VR XB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ---- VCM generator: follower NF (14 units, drain on VDDL) over sink NK (1 unit), one gate VGV ----
+* equal current in both at equal VDS (VCM ~ VDDL/2 leaves ~75 mV on each): VCM = UT*ln(14) =
+* 66 / 73 / 83 mV at slow / tt / fast against VDDL/2 = 67.5 / 75 / 82.5 mV. 1 nA (one unit) sets VGV.
+* Long units: 1 um2 each, so mismatch moves VCM by a few mV only
+XMV VGV PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNV VGV VGV VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* FS, KS: cut the generator's leakage from VDDL when off (minimum: their gates leak from SU when on)
+XFS NFD SU VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNF1 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF2 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF3 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF4 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF5 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF6 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF7 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF8 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF9 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF10 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF11 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF12 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF13 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNF14 NFD VGV VCMG VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNK VCMG VGV NKS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKS NKS SU VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* park: PMOS diodes with wells on their own sources (identical, no body effect) hold VCMG at VDDL/2 when
+* off (~10 pA from VDDL at tt); weak against the generator when on
+XPT VCMG VCMG VDDL VDDL sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPB VSS VSS VCMG VCMG sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* SM1-2: VCMG to VCM; stacked, so the few mV between parked VCMG and floating VCM leak ~0.1 pA at fast
+XSM1 VCMG SU NSM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* --- estimated wire loads ---
+* MIM bottom plates (Metal5 to substrate, ~0.007 fF/um2) on the pins; routes to the pins, the coupling
+* nets and the nets shared by both pins' elements
+CWXA XA VSS 8f
+CWXB XB VSS 8f
+CWGP GP VSS 3f
+CWD D VSS 3f
+CWDC DC VSS 2f
+CWGBA GBA VSS 2f
+CWGBB GBB VSS 2f
+CWVCM VCM VSS 5f
+CWVR VR VSS 5f
+CWVRR VRR VSS 5f
+CWPB PB VSS 5f
+CWSUB SUB VSS 5f
+CWVCMG VCMG VSS 3f
+.ends nagtick_startup

@@ -1,0 +1,88 @@
+# nagtick: design notes
+
+Each design failure met while building the IP: symptom, cause, fix. Figures come from single-block or
+whole-circuit ngspice runs of the schematic at the typical corner (tt, 1.2 V, 27 C, VDDL 0.15 V) unless
+a note says otherwise; the bench named is the one that showed it.
+
+## Slicer (ip/slicer.sp)
+
+1. **Gate bias pulled 0.16-0.5 V away by leakage.** Symptom: a single-block run with XA at its centre
+   left the PMOS ramp device's gate at 0.89 V against its 1.05 V bias diode; the ramp sat at one rail.
+   Cause: the pseudo-resistors (about 5e11 ohm) against pA of leakage: first the n-well of a PMOS
+   pseudo-resistor tied to the gate side leaked to the substrate, then the gate tunnelling current of the
+   ramp devices (0.2-0.4 pA). Fix: n-wells of P-side pseudo-resistors at VDD, and wider, shorter
+   pseudo-resistors (W 0.5-1 um, L 0.13 um: about 4e9-2e10 ohm at 27 C).
+2. **A MOS capacitor on the ramp node leaked through its drain.** Symptom: the ramp stayed near VSS; the
+   two ramp devices' currents differed by 90 pA. Cause: the capacitor was drawn with VR on a drain and its
+   gate grounded, an off NMOS. Fix: kit MIM capacitors for the ramp and pulse capacitors (a MOS gate at VDD
+   also leaks through its oxide: see note 9).
+3. **The first cut's ramp swung only 0 to 0.5 V.** Cause: about 20 fF on VR (a 1 um x 1 um MOS gate) against
+   a 0.3-0.5 nA ramp. Fix: VR's capacitance cut to about 5 fF, I_SL raised to about 0.75 nA.
+4. **Starved inverters have no trip point at nA.** Symptom: a starved detector's output sat wherever the
+   two limiters' mismatch put it. Cause: with thresholds of 0.05-0.2 V at nA, both input devices are on
+   over most of the rail, so the limiters, not the inputs, set the output. Fix: split-threshold detectors
+   (an NMOS input against a limited PMOS source trips near 0.15 V; the mirror image near VDD - 0.2 V)
+   feeding a C-element with a starved keeper.
+5. **The peak edge never came after the first valley pulse (whole bench).** Symptom: one valley pulse,
+   then no CLKS edge; the crystal decayed. Cause: from the 100 mV start the valley pulse moves the pins'
+   differential centre by c = VDDL - Vosc = 50 mV on a 100 mV swing (design review 6); the first cut's
+   push-pull ramp devices took XA alone, with a current that follows sinh(v/nUT) over a +-50 mV swing,
+   and the shifted lobe never pushed the ramp through the detector. Attempts: a self-biased inverter
+   preamplifier on each ramp device (its output sat at a rail: a few mV of leakage offset times a gain of
+   20-50); wider ramp devices (the N/P balance moved and no edge came at all). Fix: a comparator in front
+   of the ramp: an AC-coupled NMOS pair on XA and XB (both pins: twice the signal, and the pins' common
+   mode rejected) with a mirror load, whose output VC switches the ramp devices fully; the ramp current is
+   then the bias-defined I_SL in both directions (design review 3).
+6. **The peak edge was lost again in the second frame (whole bench, 400 us).** Symptom: after the second
+   pair the pins' differential sat 80 mV off centre and CLKS stopped. Cause: after a peak pulse the
+   differential is pinned at +VDDL while the crystal's own swing is about 0.1 V, so it runs free with an
+   offset of VDDL - A; the comparator's negative lobe shrank to about 90 degrees, shorter than the ramp's
+   7 us, and the ramp reversed before reaching the detector. Fix: the ramp direction is a C-element of the
+   comparator output and not-CLKS: it turns only after the edge it is heading for has come, so a short lobe
+   makes the edge late but never drops it.
+7. **Delay asymmetry.** Equal P and N ramp sources gave 9.2 us to the rising edge against 7.5 us to the
+   falling one; the PMOS source at 8/3 the NMOS width gives 6.5 us and 7.0 us (single-block bench with a
+   100 mV sine and a 25 mV centre step, tt).
+
+## Pulse generator (ip/pg.sp)
+
+8. **92 uA of static current after the first pulse.** Cause: the positive-feedback pull-down of the ramp
+   node stayed on after FIRE fell and fought the precharge PMOS at mid-rail. Fix: a series device gated by
+   FIRE opens the feedback path between pulses.
+9. **1.2-2.4 nA between pulses.** Cause: gate tunnelling through large gates held at VDD: first a MOS ramp
+   capacitor, then the first detector inverter at L = 8 um (1.2 um2 of gate). Fix: MIM ramp capacitor and
+   L = 2 um for that inverter (0.75 nA left for both channels; more in notes to come).
+
+## Simulation (bench/whole.sp, bench/inject.sp, bench/seq_tr.sp)
+
+10. **The count advanced on falling CLKS edges.** Symptom: in the whole circuit the ripple counter toggled
+    on both edges, and the pulses came every 7 periods. Cause: with trapezoidal integration and ngspice's
+    default tolerances a full CLKS edge fell inside one 10 ns step (charges of a few fC are below the
+    default chgtol of 1e-14 C, so the step control doesn't see them), and trapezoidal ringing flipped the
+    flip-flops' slave latches. Fix in every deck with the standard cells: trtol=1, reltol=1e-4,
+    chgtol=1e-17 and rshunt=1e13 (the last one gives the cells' stacked nodes a floor conductance, about
+    0.14 pW a node). Gear cures the ringing but damps the crystal (a 20 ns step gave 0.25 % of decay error
+    on the crystal alone, but a Gear run of the whole circuit stopped the crystal after five periods);
+    trapezoidal integration stays.
+11. **Logic power depends on the step.** (crystal/flip-flop scratch runs) Energy per cycle of one toggling
+    flip-flop read 168 fJ at a 20 ns step limit and 18 fJ at 5 ns; it settles at 46 fJ below 1 ns. The
+    whole bench's power figure rests on the same step control as note 10; a convergence check is open.
+12. **gm/ID at the sweep's end.** (bench/gmid.sp) n read 1.14 instead of 1.23: numpy's one-sided
+    gradient at VGS = 0. Fix: central differences of ln(ID), end points left out, n read between
+    100 pA/um and 1 uA/um.
+
+## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
+
+13. **Wrong node order from placeholder cells read from the Liberty** (inputs first). Fix: placeholders
+    from the kit Verilog's module headers; a test checks every instance against the kit's .subckt lines.
+14. **write_spice wrote the top module flat, numbered instances and added no power pins.** Fix: the module
+    is unset as top before writing; a finishing step renames instances as in the gate netlist, appends
+    VDD VSS and orders the ports.
+15. **dfflibmap added its own clock inverters** (eight inverters instead of five). Fix: `opt` between
+    dfflibmap and abc merges them.
+16. **signoff renames nested nets of a cell placed at the top level,** so .ic lines on the flip-flops'
+    storage nodes missed. Fix: the sequencer is reached one level down (xdut.xseq), as in the whole circuit.
+17. **Power over the plan.** The sequencer draws 9.75 nW at tt in its transistor bench (seqtr) against
+    about 6 nW planned with the output loads: a toggling dfrbpq_1 takes about 53 fJ a cycle by the Liberty
+    (the rising edge's energy is booked on Q), not the 36 fJ of the plan, and the latch gated at 32 kHz
+    adds 1.3 nW. Open: see signoff/pending.

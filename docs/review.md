@@ -1,0 +1,33 @@
+# nagtick: review table
+
+The project's table of the findings of the design review of the plan (shared as "nagtick: design review of
+the plan") and of a second review of the plan and the specification. Each line names the test or run that
+shows the finding, and its status: **shown** (the test or run exists and passes, with its figure),
+**measured** (the run exists and prints its figure; the row is open), or **not yet** (with the reason).
+Figures are schematic (no layout is drawn yet) and come from the runs named; "CI" means `signoff run
+signoff/nagtick.toml` as `make test` calls it.
+
+## First review
+
+| # | finding | test or run | status |
+|---|---|---|---|
+| 1 | Hand-over step blinds the slicer | Start-up block holds the pins' common mode near VDDL/2 (`startup` bench prints `vcm_mv`); the transistor `handover` bench (Pierce running, SU falls, three frames) | not yet: the `handover` bench is not built (signoff/pending) |
+| 2 | Slow edges into 1.2 V stdcells | `whole` prints `clks_edge_ns` (row `whole_clks_edge`, every corner) and `vdd_charge_pc`; the slicer holds CLKS low with EN low | measured in CI; the EN-low and no-bias runs are not built (signoff/pending) |
+| 3 | Slicer delay follows amplitude over nUT | Comparator (AC-coupled pair on XA and XB) switching a ramp at the bias-defined I_SL; the crossing runs of `inject` (hot with low VDDL, cold with high VDDL) | not yet: the crossing runs are not recorded (signoff/pending) |
+| 4 | Logic power under-budgeted | `model/budget.py` reads the Liberty; `whole` prints `power_vdd_nw`; `seqtr` prints the sequencer's power | measured: the sequencer takes 9.75 nW in `seqtr` at tt, budget.py's Liberty figure 9.0 nW; the power row is open |
+| 5 | Decap fill leaks tens of nW unseen | the flow script's leakage sum over every instance | not yet: the flow is not built (signoff/pending) |
+| 6 | The valley pulse shifts XA's centre | `whole` prints the centre error of every pulse from the 100 mV start; `inject` prints valley and peak apart | measured in CI; the slicer's ramp direction holds until its edge comes (docs/design-notes.md, notes 5 and 6) |
+| 7 | Pin leakage droops the common mode | `inject` runs a free frame before its pair; `whole` prints every pulse's centre error; a pin-leakage figure at fast | partly: the driver switches are two stacked NMOS; the pin-leakage figure is not built (signoff/pending) |
+| 8 | Benches start from states the circuit never reaches | `whole` reads the start amplitude back (row `whole_start_amplitude`, 100 +- 2 mV); `inject` from two start states (row `inject_start_states`, 0.1 us) | in CI |
+| 9 | A lost clock is permanent | the reset test in Icarus; a model record of a VDDL dip recovered by EN | not yet: the reset test and the model are not built (signoff/pending); EN low while VDD ramps is stated in the README |
+| 10 | Pulse-width spread overspends the timing budget | `inject` prints `tpulse_us` (row `inject_tpulse`, 0.8-1.2 us, every corner) | in CI |
+| 11 | Numerical damping | `xtal` bench: free decay against 2 pi/Q (row `xtal_decay`, within 1 %) | in CI |
+| 12 | Power accounting | `whole` prints `power_vdd_nw`, `power_vddl_nw`, `power_ibias_nw` and their sum; `make budget` prints the plan's split | measured in CI |
+
+## Second review
+
+| # | case | status |
+|---|---|---|
+| 1 | Four flip-flops can't hold a hand-over count; SU clears about 8 clocks after the slicer's first edges, at far too small an amplitude | still open and listed: the sequencer clears SU on the first frame wrap; the rule (hand-over only above about 125 mV at VDDL 0.15 V, from an amplitude detector or a counter powered only while SU is high) is in the RTL's header; the start-up record that would fail an early hand-over is not built |
+| 2 | After a 100 mV start the slicer's AC-coupled baseline drifts until the peak pulse is late or lost | held, and fixed at the cause for the 64-period run: the slicer takes both pins (the common mode is rejected), and its ramp direction turns only after the edge it heads for (docs/design-notes.md, note 6); the longer-run case (coupling time constant against the 75 ms settling) is listed with the least hand-over amplitude |
+| 3 | FIRE_P decoded from a ripple count and the CLKS level spikes on wrong clock edges | fixed: FIRE_P is a latch (transparent while CLKS is low, holding "state 7 and injection mode") AND CLKS; `seqtr` prints the highest FIRE level outside its pulses (about 2 mV at every corner) |
