@@ -43,8 +43,13 @@ let jit = vn / sl
 let vn_mv = vn * 1e3
 let sl_mv_us = sl * 1e-3
 let jit_ns = jit * 1e9
-echo "vn_in_mv = $&vn_mv"
-echo "slope_mv_us = $&sl_mv_us"
-echo "edge_jitter_ns = $&jit_ns"
+* a missing output node gives zero noise in ngspice, not an error: then no figure is printed, and the row fails
+if vn > 0
+  echo "vn_in_mv = $&vn_mv"
+  echo "slope_mv_us = $&sl_mv_us"
+  echo "edge_jitter_ns = $&jit_ns"
+else
+  echo "jitter: no noise at the output node"
+end
 .endc
 .end

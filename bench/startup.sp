@@ -6,8 +6,9 @@ nagtick_startup bench, start-up on: pin impedance, operating point, start-up fro
 *   isu_na        VDD current in start-up
 *   ivddl_na      VDDL current in start-up
 *   settle_ms     supplies ramped in 10 us with SU high: last time a pin is more than 5 mV
-*                 away from its operating point (run of 20 ms; 20 means not settled)
+*                 away from its operating point (run of 20 ms, 1 us samples; 20 means not settled)
 *   bias_settle_ms  same ramp: last time the VDD current is more than 10 % off its operating point
+*                 (both print 'transient_stopped_early', not a number, if the run ends before 20 ms)
 * The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
 
 Xsu xa xb su ibsu vdd vddl 0 nagtick_startup
@@ -26,9 +27,9 @@ Cpb xb 0 2p
 * test current: 1 A AC into XA and out of XB, no DC
 Iinj xb xa dc 0 ac 1
 
-* Gear integration for the supply ramp (at ff, 0 C the trapezoidal rule stops on 'timestep too small' at the
-* SU inverter): this deck has no motional branch, so no high-Q resonator for Gear to damp
-.option method=gear
+* Gear, reltol 1e-4 and trtol 1 for the supply ramp: without them the ramp stops on 'timestep too small' at
+* the SU inverter (ff 0 C, 11 of 60 mismatch samples). No motional branch here: nothing for Gear to damp
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 * no transient fallback for an operating point that fails: such a run must stop with an error
@@ -60,6 +61,8 @@ if tend lt 19.999m
   echo "settle_ms = transient_stopped_early"
   echo "bias_settle_ms = transient_stopped_early"
 else
+* uniform 1 us samples, so the times below do not depend on the solver's steps
+  linearize
   let bad = (abs(v(xa) - $xa_op) gt 5m) + (abs(v(xb) - $xb_op) gt 5m)
   let bad = bad gt 0
   let settle_ms = 1e3*vecmax(time*bad)

@@ -24,8 +24,8 @@ Vxb xb 0 dc {vddl/2} ac 0
 * The off block's inner nodes are held by fA of leakage only (the node under CO by a reverse junction, GP
 * through the pseudo-resistor at 1e-17 S): the operating point fails in corners and mismatch samples unless
 * every node has 0.3 pS to ground. abstol 1 fA: the default 1 pA would accept any voltage on such nodes.
-* The aid's own currents count in the figures (0.3 pS x V^2 on each node and device-internal node: ~8 pW
-* of off_power_pw at tt, ~20 fA of each leak), so they are upper bounds.
+* The aid's own currents count in the figures (0.3 pS x V^2 on each inner node of the block, device-internal
+* nodes included: ~8 pW of off_power_pw and ~0.1 pA of each leak at tt), so they are upper bounds.
 .option gshunt=3e-13 abstol=1e-15
 
 .control

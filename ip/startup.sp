@@ -16,7 +16,7 @@
 * bias. Each pin goes to VCM through one NMOS (MB) whose gate follows its pin by k = CK/(CK+CG) = 0.64,
 * about n/2: the element's current is then an odd function of the pin swing (2*IF*sinh(dv/2UT)), so it does
 * not rectify and the pins' DC does not move with amplitude. A weak NMOS pair across the pins (CL) limits
-* the amplitude. VCM = UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
+* the amplitude. VCM ~ UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
 * Off (SU low): bias, amplifier, VCM generator, pin elements and clamp have no current; CO is cut from D by
 * a PMOS switch; the pin elements' far side (VCM) floats at the pins' own common mode, cut from the VCM
 * generator by a switch whose far side is parked at VDDL/2 by a PMOS divider. Only gate-tracking caps and
@@ -44,8 +44,9 @@ XMD3 PB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMD4 PB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- NMOS load reference, 2 nA (two units) into a stacked diode pair ----
-* NB sets VBN; NCB stacked on it sets the cascode gate VBC, so the load NL sees the same VGS and VDS as NB
-* (VDS = VBN): the 1:5 ratio holds even at fast, where VBN is only 27 mV and nothing is saturated
+* NB sets VBN; NCB stacked on it sets the cascode gate VBC, so the load NL sees about NB's VDS (= VBN) and
+* the 1:5 ratio holds where VBN is small. At fast VBN is only 27 mV: NCB (a diode) is not saturated while NC
+* is, and the load carries 14 nA instead of 10 (gm and current rise with it)
 XMB1 VBC PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMB2 VBC PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNCB VBC VBC VBN VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -54,8 +55,10 @@ XNB VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * ---- amplifier ----
 * MPS: supply switch, off when SU is low (w=0.3 l=1: drops <1 mV at 10 nA, leaks little with VSG = 0)
 XMPS SP SUB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* MPG: gm device, 10 nA in weak inversion (gm 330 nS at tt, gm/ID 31/V); W/L = 2 keeps VSG = 0.17-0.32 V,
-* so D = GP sits 0.15 V or more below VDD at every corner; 8 um2 of gate (18 fF) against CI = 0.49 pF
+* MPG: gm device, 10 nA in weak inversion (gm 325 nS at tt, gm/ID 31/V); W/L = 2 keeps VSG = 0.17-0.32 V,
+* so D = GP sits 0.15 V or more below VDD at every corner; 2 um2 of gate (4 fF against CI): its gate
+* tunnelling (0.05-0.7 pA) is what the pseudo-resistor below must carry (with 8 um2, D still drifted
+* 20 ms after power-up at slow), so no bigger
 XMPG D GP SP VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * NMOS load: five units (10 nA), cascoded by five units on VBC: output conductance ~1 nS at D
 XNC1 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -68,22 +71,26 @@ XNL2 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XNL3 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNL4 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNL5 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* self-bias D -> GP: anti-parallel diode-connected PMOS, 2.7 Gohm (fast) to 55 Tohm (slow) near 0 V.
-* At 32.768 kHz D moves only ~3x GP (D is loaded by CO and the pins), so even 2.7 Gohm takes <1 % of the
+* self-bias D -> GP: anti-parallel diode-connected PMOS, 2.6 Gohm (fast) to 56 Tohm (slow) near 0 V.
+* At 32.768 kHz D moves only ~3x GP (D is loaded by CO and the pins), so even 2.6 Gohm takes <2 % of the
 * input; l=2 rather than longer: at slow the diodes' exponential law keeps D in range for up to 10 pA of
 * stray current at GP (l=10 failed at 1 pA)
 XPR1 D GP GP VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPR2 GP D D VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* CI: XA to GP, 18x18 um (0.49 pF): 96 % of XA reaches GP; bottom plate on the pin
-XCI GP XA cap_cmim w=18u l=18u
+* CI: XA to GP, 13x13 um (0.25 pF): ~95 % of XA reaches GP (GP has ~12 fF). Not bigger: at power-up GP and
+* D rise with VDD and kick the pins through CI and CO by ~70 mV, which the pin elements take ~1-4 ms to
+* remove (twice as long with 18x18 um). Bottom plate on the pin
+XCI GP XA cap_cmim w=13u l=13u
 * SD cuts CO from D when off (D then falls to VSS, so SD sees VSG = -1.1 V: XB loses no charge through CO)
 XSD DC SUB D VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* CO: D to XB, 18x18 um (0.49 pF): against ~40 fF at D it passes ~90 % of the output current into XB
-XCO DC XB cap_cmim w=18u l=18u
+* CO: D to XB, 13x13 um (0.25 pF): in series with XB (~3.3 pF) against ~15 fF at D it passes ~94 % of the
+* output current into XB
+XCO DC XB cap_cmim w=13u l=13u
 
 * ---- pin-element replica: 4 nA (four units) into NR (VR) with NRR stacked on it (VRR) ----
-* min-L NR: VR = 0.14-0.40 V, well above the off level (~0), so the elements below leak ~1/20 of their
-* on current when off; NRR (10x NR's width) sets VRR so that the 4-stack GA/GB conducts ~1/40 of 4 nA
+* NR1-4: 4-stack of w=0.6 min-L devices, the same element as the pin elements BA/BB below (min L: highest
+* threshold, VR = 0.19-0.41 V well above its off level ~0, so elements on VR leak under 1 % of their on
+* current when off). NRR (W/L 11.5) sets VRR so that the 8-stack GA/GB (W/L 0.29) conducts ~1/40 of 4 nA
 XMR1 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR2 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR3 VRR PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -95,7 +102,9 @@ XNR3 NNR2 VR NNR3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XNR4 NNR3 VR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- pin bias, XA: MB from XA to VCM, its gate GBA tracking XA ----
-* BA1: one min-L device, 7-10 nS at VCM (pins settle in 2-4 ms after power-up; costs ~25 kohm of Re Z)
+* BA1-4: 4-stack of w=0.6 min-L devices (the W/L of one w=0.15 device, 16x its area: sigma(VT) ~7 mV, where
+* one minimum device drew 8x its nominal conductance in a mismatch sample): 5-12 nS at VCM; costs ~35 kohm
+* of Re Z
 XBA1 XA GBA NBA1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XBA2 NBA1 GBA NBA2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XBA3 NBA2 GBA NBA3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -103,7 +112,8 @@ XBA4 NBA3 GBA VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 * CKA 9.5x9.5 um (135 fF) over CGA 7x7 um (74 fF) + ~3 fF of gate: k = 0.64 = n/2 of a min-L NMOS
 XCKA GBA XA cap_cmim w=9.5u l=9.5u
 XCGA GBA VSS cap_cmim w=7u l=7u
-* GA1-4: DC path VR -> GBA, 4-stack on VRR: 1-10 nS, below w*(CK+CG) = 43 nS at 32.768 kHz (k kept)
+* GA1-8: DC path VR -> GBA, 8-stack of w=0.3 on VRR: 0.8-4 nS, below w*(CK+CG) = 43 nS at 32.768 kHz, so k
+* holds at the oscillation; GBA still follows VR within ~0.3 ms
 XGA1 GBA VRR NGA1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGA2 NGA1 VRR NGA2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGA3 NGA2 VRR NGA3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -133,9 +143,9 @@ XGB8 NGB7 VRR VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XPDB GBB SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- amplitude clamp across the pins ----
-* 2-stack of min-L devices on VR: ~5 nS small-signal (costs ~30 kohm of Re Z), odd in XA-XB so it does
-* not rectify, 2*IF*sinh(v/UT) at large swing: start-up settles at ~100-200 mV differential.
-* Stacked: when off it leaks a quarter as much
+* CL1-8: 8-stack of w=0.6 min-L devices on VR (the W/L of two w=0.15 devices in series, matched like BA):
+* ~6 nS small-signal (costs ~35 kohm of Re Z), odd in XA-XB so it does not rectify, 2*IF*sinh(v/UT) at large
+* swing: start-up settles at ~100-200 mV differential. Stacked: when off it leaks less
 XCL1 XA VR NCL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCL2 NCL1 VR NCL2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCL3 NCL2 VR NCL3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -146,8 +156,9 @@ XCL7 NCL6 VR NCL7 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XCL8 NCL7 VR XB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- VCM generator: follower NF (14 units, drain on VDDL) over sink NK (1 unit), one gate VGV ----
-* equal current in both at equal VDS (VCM ~ VDDL/2 leaves ~75 mV on each): VCM = UT*ln(14) =
-* 66 / 73 / 83 mV at slow / tt / fast against VDDL/2 = 67.5 / 75 / 82.5 mV. 1 nA (one unit) sets VGV.
+* equal current in both at equal VDS (VCM ~ VDDL/2 leaves ~75 mV on each): VCM ~ UT*ln(14), PTAT; with the
+* devices' VDS terms 66 / 73 / 83 mV at slow / tt / fast against VDDL/2 = 67.5 / 75 / 82.5 mV (and within
+* 25 mV at the crossings of temperature and VDDL). 1 nA (one unit) sets VGV.
 * Long units: 1 um2 each, so mismatch moves VCM by a few mV only
 XMV VGV PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNV VGV VGV VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -173,7 +184,7 @@ XKS NKS SU VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98
 * off (~10 pA from VDDL at tt); weak against the generator when on
 XPT VCMG VCMG VDDL VDDL sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPB VSS VSS VCMG VCMG sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* SM1-2: VCMG to VCM; stacked, so the few mV between parked VCMG and floating VCM leak ~0.1 pA at fast
+* SM1-2: VCMG to VCM; stacked, so the few mV between parked VCMG and floating VCM leak little
 XSM1 VCMG SU NSM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

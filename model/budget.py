@@ -35,9 +35,10 @@ VDDL = (0.135, 0.150, 0.165)  # V, driver supply: slow, typical, fast
 VDD_TYP = 1.2                 # V
 A_START = 0.100               # V, differential amplitude the benches start from
 TPULSE = 1e-6                 # s, nominal injection pulse width (0.8-1.2 us over PVT)
-# Estimate of the IP's own capacitance per pin (slicer coupling capacitor, driver and start-up devices),
-# until the blocks' own figures replace it.
-CEXTRA_PF = 0.3
+# The IP's own capacitance per pin (slicer coupling capacitor, driver and start-up devices), as the motional
+# current sees it: the whole bench (schematic, tt) read 103.3 mV back from a start set with 0.3 pF, so the
+# circuit's figure is 2 (2 pF + 0.15 pF) / 1.033 - 2 * 2 pF = 0.16 pF.
+CEXTRA_PF = 0.16
 
 # --- timing budget: allocation of the 2.5 us row (architecture, "Timing budget") ---
 TIMING_LIMIT = 2.5e-6
@@ -623,7 +624,7 @@ def report(lib):
     p(f"  {'loss over 8 periods (fJ)':28s}" + "".join(
         f"{loss_per_interval(settled_amplitude(v)) * 1e15:10.2f}" for v in VDDL))
     p(f"  {'rise/interval from 100 mV':28s}" + "".join(f"{rise_per_interval(A_START, v) * 1e6:7.0f}ppm" for v in VDDL))
-    p(f"  {'  same, Cextra 0.3 pF':28s}" + "".join(
+    p(f"  {'  same, Cextra ' + format(CEXTRA_PF, 'g') + ' pF':28s}" + "".join(
         f"{rise_per_interval(A_START, v, CEXTRA_PF * 1e-12) * 1e6:7.0f}ppm" for v in VDDL))
     p("")
     p("Noise duty factor D = (2/n)(Tpulse/T), n = 8")
