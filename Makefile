@@ -4,7 +4,7 @@ PYTHON ?= python3
 CFG := signoff/nagtick.toml
 SEQ_NET := build/seq/nagtick_seq.sp build/seq/nagtick_seq.v
 
-.PHONY: all seq budget tables sim test pytest signoff pending seq-quick clean
+.PHONY: all seq budget tables sim plots test pytest signoff pending seq-quick clean
 
 all: seq
 
@@ -30,6 +30,11 @@ tables:
 # the whole circuit on transistors at the typical corner, with its figures
 sim: $(SEQ_NET)
 	signoff sim $(CFG) whole --corner tt
+
+# docs/whole_tt.png from the last `signoff run` (make test) at the typical corner
+plots:
+	$(PYTHON) bench/plot_whole.py build/signoff/nagtick/spec/whole/tt/whole.dat docs/whole_tt.png \
+	  "whole circuit, schematic, tt: 100 mV start, 65 periods (signoff run, whole bench)"
 
 # the sequencer's quick RTL look in Icarus (not the specification's bench, which is pending)
 seq-quick:

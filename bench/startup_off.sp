@@ -21,21 +21,34 @@ XKS ibsu nref 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 Vxa xa 0 dc {vddl/2} ac 1
 Vxb xb 0 dc {vddl/2} ac 0
 
-* The off block's inner nodes are held by fA of leakage only (the node under CO by a reverse junction, GP
-* through the pseudo-resistor at 1e-17 S): the operating point fails in corners and mismatch samples unless
-* every node has 0.3 pS to ground. abstol 1 fA: the default 1 pA would accept any voltage on such nodes.
-* The aid's own currents count in the figures (0.3 pS x V^2 on each inner node of the block, device-internal
-* nodes included: ~8 pW of off_power_pw and ~0.1 pA of each leak at tt), so they are upper bounds.
-.option gshunt=3e-13 abstol=1e-15
+* Convergence aid. The off block's inner nodes are held by fA of leakage only (GP through the pseudo-
+* resistor, the node under CO by a reverse junction): without an aid the operating point fails in corners
+* and mismatch samples. Every node gets gsh to ground (gshunt), and abstol is 1 fA (the default 1 pA would
+* accept any voltage on such nodes). The aid's own currents are linear in gsh (its nodes are driven), so
+* the DC figures are solved afresh at 2 pS and at 1 pS and extrapolated to zero: 2*F(1 pS) - F(2 pS).
+* (At tt the aid adds ~26 pW at 1 pS to a true ~20 pW.) The AC figures are read at 1 pS: 0.001 nS.
+.param gsh=2e-12
+.option gshunt={gsh} abstol=1e-15
 
 .control
 * no transient fallback for an operating point that fails: such a run must stop with an error
 optran 1 1 1 0 0 0
 save v(vdd) v(vddl) i(vdd) i(vddl) i(vxa) i(vxb)
 op
-let leak_xa_pa = 1e12*abs(i(vxa))
-let leak_xb_pa = 1e12*abs(i(vxb))
-let off_power_pw = -1e12*(v(vdd)*i(vdd) + v(vddl)*i(vddl))
+let ia2 = i(vxa)
+let ib2 = i(vxb)
+let p2 = -(v(vdd)*i(vdd) + v(vddl)*i(vddl))
+set p2name = $curplot
+* a fresh solve (reset) at half the aid
+alterparam gsh=1e-12
+reset
+op
+let ia1 = i(vxa)
+let ib1 = i(vxb)
+let p1 = -(v(vdd)*i(vdd) + v(vddl)*i(vddl))
+let leak_xa_pa = 1e12*abs(2*ia1 - {$p2name}.ia2)
+let leak_xb_pa = 1e12*abs(2*ib1 - {$p2name}.ib2)
+let off_power_pw = 1e12*(2*p1 - {$p2name}.p2)
 echo "leak_xa_pa = $&leak_xa_pa"
 echo "leak_xb_pa = $&leak_xb_pa"
 echo "off_power_pw = $&off_power_pw"

@@ -13,18 +13,22 @@
 *
 * On (SU high): the PMOS MPG (gate GP, fed from XA through CI) drives D; D reaches XB through CO. GP is
 * self-biased from D through an anti-parallel pseudo-resistor, the NMOS load is a cascoded mirror of the
-* bias. Each pin goes to VCM through one NMOS (MB) whose gate follows its pin by k = CK/(CK+CG) = 0.64,
-* about n/2: the element's current is then an odd function of the pin swing (2*IF*sinh(dv/2UT)), so it does
-* not rectify and the pins' DC does not move with amplitude. A weak NMOS pair across the pins (CL) limits
-* the amplitude. VCM ~ UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
+* bias (10 nA). Each pin goes to VCM through an NMOS element (MB) whose gate follows its pin by
+* k = CK/(CK+CG) = 0.64, about n/2: the element's current is then an odd function of the pin swing
+* (2*IF*sinh(dv/2UT)), so it does not rectify and the pins' DC does not move with amplitude. A weak NMOS
+* element across the pins (CL) and D's swing limit the amplitude: from a 100 / 200 mV differential start the
+* crystal grows / shrinks towards ~150 mV (tt, slow) and ~80 mV (fast); the pins' common mode stays within
+* 10 mV of VDDL/2 on the way (XB alone 28 mV off at 200 mV, slow: the clamp's DC between unequal pin swings).
+* VCM ~ UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
 * Off (SU low): bias, amplifier, VCM generator, pin elements and clamp have no current; CO is cut from D by
 * a PMOS switch; the pin elements' far side (VCM) floats at the pins' own common mode, cut from the VCM
 * generator by a switch whose far side is parked at VDDL/2 by a PMOS divider. Only gate-tracking caps and
 * off devices touch the pins.
 *
 * Unit devices: PMOS mirror unit w=0.5 l=4 (1 nA of the 4 nA input each, 2 um2 for matching); NMOS unit
-* w=0.5 l=2 (long: matching; its low threshold does not matter, see the cascode note); min-L NMOS
-* (w=0.15 l=0.13) where a high threshold is wanted (replica and pin elements: least leakage when off).
+* w=0.5 l=2 (long: matching; its low threshold does not matter, see the cascode note); min-L NMOS (l=0.13,
+* stacks of w=0.6 for matching) where a high threshold is wanted (replica and pin elements: least leakage
+* when off); minimum devices for switches.
 .subckt nagtick_startup XA XB SU IB_SU VDD VDDL VSS
 
 * ---- SU complement (SUB = not SU) ----
@@ -55,11 +59,12 @@ XNB VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * ---- amplifier ----
 * MPS: supply switch, off when SU is low (w=0.3 l=1: drops <1 mV at 10 nA, leaks little with VSG = 0)
 XMPS SP SUB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* MPG: gm device, 10 nA in weak inversion (gm 325 nS at tt, gm/ID 31/V); W/L = 2 keeps VSG = 0.17-0.32 V,
-* so D = GP sits 0.15 V or more below VDD at every corner; 2 um2 of gate (4 fF against CI): its gate
-* tunnelling (0.05-0.7 pA) is what the pseudo-resistor below must carry (with 8 um2, D still drifted
-* 20 ms after power-up at slow), so no bigger
-XMPG D GP SP VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MPG: gm device, 10 nA in weak inversion (gm 293 nS at tt, gm/ID 28/V). W/L = 1/4 for headroom: VSG is
+* 0.23-0.38 V, so D = GP (self-bias) sits 0.23 V or more below VDD, room for D's swing, which is the pin's
+* swing times (1 + C(XB)/CO) ~ 7: at fast, W/L = 2 left 0.17 V, D clipped on VDD and start-up settled
+* below 55 mV differential (now ~90 mV). 1 um2 of gate: its tunnelling (0.03-0.3 pA) is what the
+* pseudo-resistor below must carry (with 8 um2, D still drifted 20 ms after power-up at slow)
+XMPG D GP SP VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * NMOS load: five units (10 nA), cascoded by five units on VBC: output conductance ~1 nS at D
 XNC1 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNC2 D VBC NL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -71,21 +76,22 @@ XNL2 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XNL3 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNL4 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNL5 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* self-bias D -> GP: anti-parallel diode-connected PMOS, 2.6 Gohm (fast) to 56 Tohm (slow) near 0 V.
-* At 32.768 kHz D moves only ~3x GP (D is loaded by CO and the pins), so even 2.6 Gohm takes <2 % of the
-* input; l=2 rather than longer: at slow the diodes' exponential law keeps D in range for up to 10 pA of
-* stray current at GP (l=10 failed at 1 pA)
-XPR1 D GP GP VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPR2 GP D D VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* CI: XA to GP, 13x13 um (0.25 pF): ~95 % of XA reaches GP (GP has ~12 fF). Not bigger: at power-up GP and
-* D rise with VDD and kick the pins through CI and CO by ~70 mV, which the pin elements take ~1-4 ms to
-* remove (twice as long with 18x18 um). Bottom plate on the pin
+* self-bias D -> GP: anti-parallel diode-connected PMOS, 2.7 Gohm (fast) to 55 Tohm (slow) near 0 V.
+* At 32.768 kHz D moves only a few times GP (D is loaded by CO and the pins), so even 2.7 Gohm takes ~1 %
+* of the input. l=1.5: at slow the diodes' exponential law keeps D in range for 10 pA of stray current at
+* GP (l=10 failed at 1 pA) and the operating point converges in every corner and mismatch sample tried
+* (l=2 failed in 2 of 73); at fast a stronger pair loads GP at large swing and lowers the start-up amplitude
+XPR1 D GP GP VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR2 GP D D VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* CI: XA to GP, 13x13 um (0.25 pF): ~95 % of XA reaches GP (GP has ~12 fF). Not bigger: at power-up GP
+* rises with VDD and kicks XA through CI, which the pin element takes time to remove. Bottom plate on the pin
 XCI GP XA cap_cmim w=13u l=13u
-* SD cuts CO from D when off (D then falls to VSS, so SD sees VSG = -1.1 V: XB loses no charge through CO)
+* SD cuts CO from D when off (D then falls to VSS and SD sees VSG < -0.8 V: XB loses no charge through CO)
 XSD DC SUB D VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* CO: D to XB, 13x13 um (0.25 pF): in series with XB (~3.3 pF) against ~15 fF at D it passes ~94 % of the
-* output current into XB
-XCO DC XB cap_cmim w=13u l=13u
+* CO: D to XB, 18x18 um (0.49 pF): passes ~97 % of the output current into XB (~15 fF at D) and keeps D's
+* swing to ~7x XB's. A trade: at power-up D's rise to ~0.9 V kicks XB by ~0.12 V through CO, removed by the
+* pin element in 2-6 ms; with 13x13 um the kick halved but D clipped on VDD at fast (see MPG)
+XCO DC XB cap_cmim w=18u l=18u
 
 * ---- pin-element replica: 4 nA (four units) into NR (VR) with NRR stacked on it (VRR) ----
 * NR1-4: 4-stack of w=0.6 min-L devices, the same element as the pin elements BA/BB below (min L: highest

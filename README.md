@@ -39,11 +39,34 @@ Ports: XA, XB (crystal pins), CLK32K, CLK4K (rail-to-rail outputs, 20 fF each), 
 sequencer reset; EN must be low while VDD ramps, and toggling EN restarts a lost clock), IBIAS (1 nA sunk),
 VDD (1.08-1.32 V), VDDL (0.135-0.165 V, the driver's pull-up drains only), VSS.
 
-## Results at typical
+## Results
 
-Schematic figures (no block is drawn yet), typical corner (tt, 1.2 V, 27 C, VDDL 0.15 V), from
-`signoff run signoff/nagtick.toml` (the benches named in the first column); the limits are the
-specification's. RESULTS_TABLE
+Schematic figures (no block is drawn yet) from `signoff run signoff/nagtick.toml` as `make test` runs it
+(the benches named in the first column), at the typical corner (tt, 1.2 V, 27 C, VDDL 0.15 V) and, where
+the row holds every corner, at slow (ss, 1.08 V, 0 C, VDDL 0.135 V) and fast (ff, 1.32 V, 70 C, VDDL
+0.165 V); the limits are the specification's. The first cut is tuned at typical: the whole circuit does
+its job there, and the slow and fast corners are open (signoff/pending).
+
+| row (bench) | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| motional energy rise, smallest of 8 intervals from 100 mV (`whole`) | >= 0 ppm | 1088 | -719 | 3441 | met at tt; open at slow and fast |
+| clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (double count) |
+| intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
+| steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 39.7 | | | open |
+| start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -313 | -350 | -385 | met at every corner |
+| injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
+| slicer edge jitter, .noise estimate (`jitter`) | <= 250 ns (extracted) | 103 | 98 | 2667 | open: no layout yet; fast misses |
+| gate pulse width (`inject`, project row) | 0.8-1.2 us | 1.06 | 1.17 | no value | met at tt and slow |
+| start amplitude read back (`whole`, project row) | 98-102 mV | 99.98 | 99.67 | 99.90 | met |
+| slowest CLKS 10-90 % edge (`whole`, project row) | <= 2.5 ns | 0.19 | 0.26 | 0.17 | met |
+| crystal alone, decay error against 2 pi/Q (`xtal`, project row) | within 1 % | -0.006 % | | | met |
+
+Power at typical beside the error budget's split (`make budget`, which reads the kit's typical Liberty for
+the sequencer): the budget expects 13.2 nW (IBIAS pin 0.5, analog blocks 2.5 as planned, driver 0.07,
+sequencer 9.0 from the Liberty, output loads 1.06, start-up off 0.05). The whole bench measures 39.7 nW:
+VDD 39.3 nW, VDDL 0.34 nW, IBIAS pin 0.07 nW. Of VDD, the sequencer's own bench (`seqtr`) takes 9.75 nW,
+and a single-block run showed about 14 nW of crowbar in the slicer's ramp-direction inverter
+(docs/design-notes.md, note 7). Closing the power row is the next work; signoff/pending says so.
 
 ## Set-up and use
 

@@ -15,7 +15,7 @@ a note says otherwise; the bench named is the one that showed it.
 2. **A MOS capacitor on the ramp node leaked through its drain.** Symptom: the ramp stayed near VSS; the
    two ramp devices' currents differed by 90 pA. Cause: the capacitor was drawn with VR on a drain and its
    gate grounded, an off NMOS. Fix: kit MIM capacitors for the ramp and pulse capacitors (a MOS gate at VDD
-   also leaks through its oxide: see note 9).
+   also leaks through its oxide: see note 10).
 3. **The first cut's ramp swung only 0 to 0.5 V.** Cause: about 20 fF on VR (a 1 um x 1 um MOS gate) against
    a 0.3-0.5 nA ramp. Fix: VR's capacitance cut to about 5 fF, I_SL raised to about 0.75 nA.
 4. **Starved inverters have no trip point at nA.** Symptom: a starved detector's output sat wherever the
@@ -40,22 +40,27 @@ a note says otherwise; the bench named is the one that showed it.
    7 us, and the ramp reversed before reaching the detector. Fix: the ramp direction is a C-element of the
    comparator output and not-CLKS: it turns only after the edge it is heading for has come, so a short lobe
    makes the edge late but never drops it.
-7. **Delay asymmetry.** Equal P and N ramp sources gave 9.2 us to the rising edge against 7.5 us to the
+7. **14 nW of crowbar in the ramp-direction inverter.** Symptom: the whole bench at typical read 36.6 nW;
+   the VDD current showed 0.36 pC a period in one burst after each falling CLKS edge. Cause: the
+   comparator output VC slews at its 0.5 nA tail current (about 0.17 V/us), so the C-element's output
+   DIRB moved just as slowly through an unstarved minimum inverter. Fix: that inverter is starved at about
+   5 nA, like S5 (the average VDD current over a period fell from 27 nA to 13.6 nA in a 92 us run).
+8. **Delay asymmetry.** Equal P and N ramp sources gave 9.2 us to the rising edge against 7.5 us to the
    falling one; the PMOS source at 8/3 the NMOS width gives 6.5 us and 7.0 us (single-block bench with a
    100 mV sine and a 25 mV centre step, tt).
 
 ## Pulse generator (ip/pg.sp)
 
-8. **92 uA of static current after the first pulse.** Cause: the positive-feedback pull-down of the ramp
+9. **92 uA of static current after the first pulse.** Cause: the positive-feedback pull-down of the ramp
    node stayed on after FIRE fell and fought the precharge PMOS at mid-rail. Fix: a series device gated by
    FIRE opens the feedback path between pulses.
-9. **1.2-2.4 nA between pulses.** Cause: gate tunnelling through large gates held at VDD: first a MOS ramp
+10. **1.2-2.4 nA between pulses.** Cause: gate tunnelling through large gates held at VDD: first a MOS ramp
    capacitor, then the first detector inverter at L = 8 um (1.2 um2 of gate). Fix: MIM ramp capacitor and
-   L = 2 um for that inverter (0.75 nA left for both channels; more in notes to come).
+   L = 2 um for that inverter (0.75 nA left for both channels).
 
 ## Simulation (bench/whole.sp, bench/inject.sp, bench/seq_tr.sp)
 
-10. **The count advanced on falling CLKS edges.** Symptom: in the whole circuit the ripple counter toggled
+11. **The count advanced on falling CLKS edges.** Symptom: in the whole circuit the ripple counter toggled
     on both edges, and the pulses came every 7 periods. Cause: with trapezoidal integration and ngspice's
     default tolerances a full CLKS edge fell inside one 10 ns step (charges of a few fC are below the
     default chgtol of 1e-14 C, so the step control doesn't see them), and trapezoidal ringing flipped the
@@ -64,25 +69,37 @@ a note says otherwise; the bench named is the one that showed it.
     0.14 pW a node). Gear cures the ringing but damps the crystal (a 20 ns step gave 0.25 % of decay error
     on the crystal alone, but a Gear run of the whole circuit stopped the crystal after five periods);
     trapezoidal integration stays.
-11. **Logic power depends on the step.** (crystal/flip-flop scratch runs) Energy per cycle of one toggling
+12. **The crystal lost 19 times its own loss.** Symptom: the motional energy fell 1.7e-3 a period between
+    pulses, against pi/Q of amplitude (90 ppm of energy). Cause: rshunt=1e13 puts 1e13 ohm from every node
+    to ground, and the crystal's inner nodes m1 and m2 swing about +-100 V: 0.5 nW. Fix: the fixture
+    (bench/xtal.sp) cancels rshunt on m1 and m2 with -1e13 ohm each; every deck with the fixture sets
+    rshunt=1e13, and the crystal-alone bench runs with it too (decay error -0.006 %).
+13. **Runs stopped with 'timestep too small' at pulse edges.** Symptom: the whole bench stopped at one of
+    the pulse edges (at 0.28, 0.45, 0.53 or 1.97 ms, depending on options), naming the EN inverter's node;
+    mismatch samples of the inject bench failed their operating point. Cause: not found; the failing
+    point moved with every option. Fix for the nominal runs: itl4=50 and abstol=1e-14 carried the whole
+    bench through 65 periods at typical (xmu=0.49 also did, but damped the crystal 35 times its loss);
+    options in the netlist (.options), not in the control block, where ngspice's reset dropped them. The
+    mismatch samples still fail their operating point: listed in signoff/pending.
+14. **Logic power depends on the step.** (crystal/flip-flop scratch runs) Energy per cycle of one toggling
     flip-flop read 168 fJ at a 20 ns step limit and 18 fJ at 5 ns; it settles at 46 fJ below 1 ns. The
     whole bench's power figure rests on the same step control as note 10; a convergence check is open.
-12. **gm/ID at the sweep's end.** (bench/gmid.sp) n read 1.14 instead of 1.23: numpy's one-sided
+15. **gm/ID at the sweep's end.** (bench/gmid.sp) n read 1.14 instead of 1.23: numpy's one-sided
     gradient at VGS = 0. Fix: central differences of ln(ID), end points left out, n read between
     100 pA/um and 1 uA/um.
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
-13. **Wrong node order from placeholder cells read from the Liberty** (inputs first). Fix: placeholders
+16. **Wrong node order from placeholder cells read from the Liberty** (inputs first). Fix: placeholders
     from the kit Verilog's module headers; a test checks every instance against the kit's .subckt lines.
-14. **write_spice wrote the top module flat, numbered instances and added no power pins.** Fix: the module
+17. **write_spice wrote the top module flat, numbered instances and added no power pins.** Fix: the module
     is unset as top before writing; a finishing step renames instances as in the gate netlist, appends
     VDD VSS and orders the ports.
-15. **dfflibmap added its own clock inverters** (eight inverters instead of five). Fix: `opt` between
+18. **dfflibmap added its own clock inverters** (eight inverters instead of five). Fix: `opt` between
     dfflibmap and abc merges them.
-16. **signoff renames nested nets of a cell placed at the top level,** so .ic lines on the flip-flops'
+19. **signoff renames nested nets of a cell placed at the top level,** so .ic lines on the flip-flops'
     storage nodes missed. Fix: the sequencer is reached one level down (xdut.xseq), as in the whole circuit.
-17. **Power over the plan.** The sequencer draws 9.75 nW at tt in its transistor bench (seqtr) against
+20. **Power over the plan.** The sequencer draws 9.75 nW at tt in its transistor bench (seqtr) against
     about 6 nW planned with the output loads: a toggling dfrbpq_1 takes about 53 fJ a cycle by the Liberty
     (the rising edge's energy is booked on Q), not the 36 fJ of the plan, and the latch gated at 32 kHz
     adds 1.3 nW. Open: see signoff/pending.
