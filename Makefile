@@ -4,7 +4,7 @@ PYTHON ?= python3
 CFG := signoff/nagtick.toml
 SEQ_NET := build/seq/nagtick_seq.sp build/seq/nagtick_seq.v
 
-.PHONY: all seq budget tables sim plots test pytest signoff pending seq-quick clean
+.PHONY: all seq budget tables sim plots startup-sims test pytest signoff pending seq-quick clean
 
 all: seq
 
@@ -30,6 +30,12 @@ tables:
 # the whole circuit on transistors at the typical corner, with its figures
 sim: $(SEQ_NET)
 	signoff sim $(CFG) whole --corner tt
+
+# the start-up amplifier's benches at the three corners (on: startup, off: startup_off)
+startup-sims:
+	for c in tt slow fast; do \
+	  signoff sim $(CFG) startup --corner $$c && signoff sim $(CFG) startup_off --corner $$c || exit 1; \
+	done
 
 # docs/whole_tt.png from the last `signoff run` (make test) at the typical corner
 plots:

@@ -54,6 +54,7 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
 | steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 39.7 | | | open |
 | start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -313 | -350 | -385 | met at every corner |
+| start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner (the block's own runs) |
 | injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
 | slicer edge jitter, .noise estimate (`jitter`) | <= 250 ns (extracted) | 103 | 98 | 2667 | open: no layout yet; fast misses |
 | gate pulse width (`inject`, project row) | 0.8-1.2 us | 1.06 | 1.17 | no value | met at tt and slow |

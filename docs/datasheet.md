@@ -39,6 +39,8 @@ and capacitors at their worst case), fast (ff, 1.32 V, 70 C, VDDL 0.165 V, best 
 | start-up negative resistance Re Z | XA-XB, C0 and pads | -313 kohm | -350 kohm | -385 kohm | <= -180 kohm | met |
 | pins' common mode in start-up | start-up bench | 72.6 mV | 65.9 mV | 82.5 mV | VDDL/2 +- 25 mV | met |
 | start-up amplifier current | SU high | 21.8 nA | 21.5 nA | 26.1 nA | | |
+| start-up amplifier off: leakage into each pin | pins at VDDL/2 | 0.12 pA | 0.03 pA | 0.26 pA | 5 pA (plan) | met |
+| start-up amplifier off: supply power | | 20 pW | 1.7 pW | 652 pW | 0.05 nW at tt (plan) | met at tt |
 | injection centre to extremum, worse pulse | inject, settled amplitude | 0.86 us | 3.5 us | no value | 2.5 us (extracted) | open |
 | gate pulse width | inject | 1.06 us | 1.17 us | no value | 0.8-1.2 us | met at tt, slow |
 | slicer edge jitter (estimate from .noise) | input-referred, 1 Hz-1 MHz | 103 ns | 98 ns | 2667 ns | 250 ns (extracted) | open |

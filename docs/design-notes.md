@@ -49,6 +49,37 @@ a note says otherwise; the bench named is the one that showed it.
    falling one; the PMOS source at 8/3 the NMOS width gives 6.5 us and 7.0 us (single-block bench with a
    100 mV sine and a 25 mV centre step, tt).
 
+## Start-up amplifier (ip/startup.sp; benches startup and startup_off)
+
+The amplifier is fed from VDD and AC-coupled to the pins (0.25 pF at XA, 0.49 pF at XB), with the pins
+biased to VDDL/2: an inverter fed from VDDL would need 0.20 V (slow) to 0.035 V (fast) of VGS for the same
+10 nA, a spread of more than 100 in gm.
+
+- **Garbage figures at slow:** the off-state operating point failed and ngspice fell back silently to a
+  transient one (Re Z read +0.19 kohm). Fix: `optran 1 1 1 0 0 0`, and the off state in its own deck.
+- **Off-state operating point failing in corners and mismatch samples:** nodes held by fA of leakage only.
+  Fix: the off bench solves with 2 pS and 1 pS from every node to ground and extrapolates to zero.
+- **Pins not settled within 20 ms at slow:** an NMOS-diode VDDL/2 divider's current spans 650 times over
+  the corners. Fix: a source-follower reference set by the bias current.
+- **29 pA into each pin at fast:** the divider's two gating switches leaked unequally. Fix: the reference
+  node floats when off; the generator is cut by a stacked switch parked at VDDL/2.
+- **Gate leakage:** a minimum lv NMOS with its gate at 1.2 V leaks about 7 pA (about 0.35 nA/um2). Fix:
+  minimum sizes, two NMOS gates at VDD when off, no switch on the pins.
+- **The pins' common mode rose 20-28 mV at 110 mV differential:** the fixed-gate bias element rectified
+  the swing. Fix: the element's gate follows its pin at about half the swing.
+- **No amplitude limit** (a Pierce like this heads for 0.5-0.8 V). Fix: an 8-stack NMOS clamp across the
+  pins and the output node's clipping: 80-180 mV.
+- **3.4 nS on XB at fast when off:** the floating output node sat at VDD and its PMOS stack leaked. Fix: a
+  PMOS switch cuts the XB capacitor from the output node, which falls to VSS when off.
+- **One mismatch sample with 8 times the bias element's conductance** (Re Z -208 kohm). Fix: stacks of
+  four W = 0.6 um devices.
+- **The gm device's drain hit the rail at slow with 1 pA of stray gate current:** an L = 10 um
+  pseudo-resistor (10-100 Tohm) can't carry the gate tunnelling. Fix: L = 1.5 um.
+- **Start-up amplitude below 55 mV at fast:** the output node clipped on VDD. Fix: gm device W/L 1/4 and a
+  0.49 pF XB capacitor (about 80 mV at fast now: open, see signoff/pending `handover`).
+- **'Timestep too small' at the SU inverter during the supply ramp** (11 of 60 mismatch samples): the on
+  deck, which has no motional branch, uses Gear with reltol 1e-4 and trtol 1.
+
 ## Pulse generator (ip/pg.sp)
 
 9. **92 uA of static current after the first pulse.** Cause: the positive-feedback pull-down of the ramp
