@@ -133,8 +133,10 @@ def measure(d, vdd, vddl):
         raise MeasureError("no valley after the first or the last boundary")
     w0, w1 = v0[0], v8[0]
     half = 0.5 * vdd
-    n32 = int(np.sum((crossings(t, d["clk32k"], half) > w0) & (crossings(t, d["clk32k"], half) <= w1)))
-    n4 = int(np.sum((crossings(t, d["clk4k"], half) > w0) & (crossings(t, d["clk4k"], half) <= w1)))
+    e32 = crossings(t, d["clk32k"], half)
+    e4 = crossings(t, d["clk4k"], half)
+    n32 = int(np.sum((e32 > w0) & (e32 <= w1)))
+    n4 = int(np.sum((e4 > w0) & (e4 <= w1)))
     fig["clk32k_edges"] = n32
     fig["clk4k_edges"] = n4
     fig["clock_slips"] = abs(n32 - N_INJ * N_INTERVALS) + abs(n4 - N_INTERVALS)
