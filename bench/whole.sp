@@ -48,7 +48,7 @@ Cl4 CLK4K 0 20f
 * steps trapezoidal ringing flips the flip-flops' slave latches on falling CLKS edges and the count
 * advances on both edges; rshunt=1e13 gives the cells' stacked nodes a floor conductance (about 0.14 pW a
 * node), which bench/xtal.sp cancels on the crystal's inner nodes; itl4=50 and abstol=1e-14 carried the
-* runs past the pulse edges where they had stopped with 'timestep too small' (docs/design-notes.md, note 10).
+* runs past the pulse edges where they had stopped with 'timestep too small' (docs/design-notes.md, notes 11 to 13).
 .options method=trap trtol=1 chgtol=1e-17 rshunt=1e13 reltol=1e-4 itl4=50 abstol=1e-14
 
 .control

@@ -1,30 +1,34 @@
-* nagtick_slicer: T/4-delay slicer. XA is AC-coupled (MIM) into the gates of the push-pull ramp devices
-* MN and MP, each biased through a pseudo-resistor from a diode of its own polarity. Each ramp device
-* sits on a source device (MNs, MPs) that mirrors the bias diode, so the ramp current saturates at the
-* bias-defined I_SL, and behind a cascode (MCN, MCP) that keeps the ramp node VR at high impedance.
-* XA's rising crossing turns MN on and MP off: VR falls from the top rail and, about T/4 later, passes
-* the low detector's threshold; XA's falling crossing sends VR up through the high detector's threshold.
-* The two detectors (split thresholds, about 0.15 V and VDD-0.2 V) feed a C-element with a starved
-* keeper, which regenerates; three inverters give CLKS: it rises near XA's peaks and falls near XA's
-* valleys. With EN low (or no bias) the low detector is held low and the C-element node high: CLKS low.
+* nagtick_slicer: T/4-delay slicer. XA and XB are AC-coupled (MIM) into an NMOS pair (M1, M2) with a PMOS
+* mirror load, biased through pseudo-resistors: a comparator whose output VC goes high when XA rises
+* above XB (both pins: twice the signal, and the pins' common mode rejected). VC switches the push-pull
+* ramp devices MN and MP through DIR, a C-element of VC and not-CLKS, so that a crossing that comes back
+* before the edge it started can't reverse the ramp (a short lobe after a valley pulse from a small
+* amplitude makes the edge late, not lost). Each ramp device sits on a source device (MNs, MPs) that
+* mirrors the bias diodes, so the ramp current is bias-defined, and behind a cascode (MCN, MCP) that keeps
+* the ramp node VR at high impedance. XA's rising crossing sends VR down from the top rail; about T/4 later
+* it passes the low detector's threshold and CLKS rises (near XA's peak); XA's falling crossing sends VR
+* up through the high detector's threshold and CLKS falls (near XA's valley). The two detectors (split
+* thresholds, about 0.15 V and VDD - 0.2 V) feed a C-element with a starved keeper, which regenerates;
+* three inverters give CLKS. With EN low both detector outputs are held high, so CLKS is low.
 *
 * Ports
-*   XA    crystal pin (AC-coupled only: no DC path into the pin)
-*   CLKS  rail-to-rail clock to the sequencer
-*   ISL   0.25 nA sunk by the bias tree from the P-side diode stack: the slicer's only reference
-*   EN    VDD logic, low = off
+*   XA, XB  crystal pins (AC-coupled only: no DC path into the pins)
+*   CLKS    rail-to-rail clock to the sequencer
+*   ISL     0.25 nA sunk by the bias tree from the P-side diode stack: the slicer's only reference
+*   EN      VDD logic, low = off
 *
-* Device sizing notes (figures from single-block runs at tt; see docs/design-notes.md):
+* Sizing notes (figures from single-block and whole-circuit runs at tt; see docs/design-notes.md):
 *   - nA subthreshold: W 1 um, L 1 um conducts 0.25 nA at VGS 0.034 V (NMOS) and VSG 0.15 V (PMOS).
-*   - Pseudo-resistors W 0.5 um, L 0.13 um (about 2e10 ohm): high enough for a 3 ms coupling time
-*     constant with the 150 fF MIM, low enough that the ramp devices' gate leakage (0.2-0.4 pA) shifts
-*     the bias by only a few mV. Their n-well goes to VDD on the P side (a well at the gate voltage
-*     leaked to substrate and pulled the gate 0.5 V down).
-*   - MP and MPs are twice as wide as MN and MNs: equal widths gave a 3.3 us / 9.9 us delay asymmetry
-*     (the NMOS ramp is stronger at these currents); 6 um against 3 um gave 6.6 us / 7.5 us.
-*   - MC (VR's MIM capacitor, 1.3 um x 1.3 um) sets the delay: about 6.6 us from XA's crossing to
-*     CLKS at 135 mV differential, 7.3 us at 100 mV.
-.subckt nagtick_slicer XA XB CLKS ISL EN VDD VSS wn=3 wp=8
+*   - Pseudo-resistors W 1 um, L 0.13 um (about 4e9 ohm at 27 C): a 0.6 ms coupling time constant with
+*     the 150 fF MIM, low enough that the pair's gate leakage shifts the bias by microvolts (a 5e11 ohm
+*     first cut left a 15 mV offset between the two gates).
+*   - Ramp sources: MNs 3 um (3x the diode), MPs 8 um; equal widths gave 9.2 us to the rising CLKS edge
+*     against 7.5 us to the falling one (the NMOS source is stronger at these currents).
+*   - VR's MIM (1.9 um x 1.9 um, 5.4 fF, about 8 fF with the drains and detector gates) sets the delay:
+*     the inject bench reads the pulse centres 0.86 us early at tt with it (2.3 us early with 1.3 um).
+*   - The ramp-direction inverter (DIRB -> DIR) is unstarved: it draws about 14 nW of crowbar while VC
+*     slews; a starved one lost the clock in the whole bench's third frame (docs/design-notes.md, note 7).
+.subckt nagtick_slicer XA XB CLKS ISL EN VDD VSS
 * P-side diode stack, fed by ISL: BP is the PMOS current-source line, ISL itself the P cascode line
 XMPd BP BP VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPd2 ISL ISL BP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -45,7 +49,7 @@ XMT TAIL BN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * pair
 XM1 D1 G1 TAIL VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM2 VC G2 TAIL VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* mirror load: MN1's current is pushed into VR
+* mirror load: M1's current is pushed into VC
 XML1 D1 D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML2 VC D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ramp direction DIR: a C-element of VC and Z (= not CLKS). DIR goes high (ramp down, towards the
@@ -63,15 +67,15 @@ XDkp DIRB DIR DK1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 XDkpl DK1 BP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDkn DIRB DIR DK2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDknl DK2 BN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ramp stage: DIR switches MN and MP fully; each sits on a source device that mirrors the bias diode, so
-* the ramp current is the bias-defined I_SL (0.5 nA) in both directions
-XMNs NS BN VSS VSS sg13_lv_nmos w={wn*1e-6} l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ramp stage: DIR switches MN and MP fully; each sits on a source device that mirrors the bias diodes, so
+* the ramp current is bias-defined in both directions
+XMNs NS BN VSS VSS sg13_lv_nmos w=3u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN VRN DIR NS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMCN VR BN2 VRN VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPs PS BP VDD VDD sg13_lv_pmos w={wp*1e-6} l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPs PS BP VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP VRP DIR PS VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMCP VR ISL VRP VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* VR's capacitor: MIM 1.3 um x 1.3 um (2.7 fF; about 5 fF with the drains and detector gates). A MOS gate
+* VR's capacitor: MIM 1.9 um x 1.9 um (5.4 fF; about 8 fF with the drains and detector gates). A MOS gate
 * here leaks through its oxide whenever VR sits near VDD.
 XMC VR VSS cap_cmim w=1.9u l=1.9u
 * low detector: minimum NMOS input against a PMOS source limited to 0.5 nA (2x BP), with a series PMOS
