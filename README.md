@@ -49,16 +49,16 @@ its job there, and the slow and fast corners are open (signoff/pending).
 
 | row (bench) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| motional energy rise, smallest of 8 intervals from 100 mV (`whole`) | >= 0 ppm | 1088 | -719 | 3441 | met at tt; open at slow and fast |
+| motional energy rise, smallest of 8 intervals from 100 mV (`whole`) | >= 0 ppm | 1087 | -718 | 3438 | met at tt; open at slow and fast |
 | clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (double count) |
 | intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
 | steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 39.7 | | | open |
-| start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -313 | -350 | -385 | met at every corner |
-| start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner (the block's own runs) |
+| start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |
+| start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner |
 | injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
 | slicer edge jitter, .noise estimate (`jitter`) | <= 250 ns (extracted) | 103 | 98 | 2667 | open: no layout yet; fast misses |
 | gate pulse width (`inject`, project row) | 0.8-1.2 us | 1.06 | 1.17 | no value | met at tt and slow |
-| start amplitude read back (`whole`, project row) | 98-102 mV | 99.98 | 99.67 | 99.90 | met |
+| start amplitude read back (`whole`, project row) | 98-102 mV | 100.01 | 99.70 | 99.93 | met |
 | slowest CLKS 10-90 % edge (`whole`, project row) | <= 2.5 ns | 0.19 | 0.26 | 0.17 | met |
 | crystal alone, decay error against 2 pi/Q (`xtal`, project row) | within 1 % | -0.006 % | | | met |
 

@@ -32,13 +32,13 @@ and capacitors at their worst case), fast (ff, 1.32 V, 70 C, VDDL 0.165 V, best 
 
 | parameter | condition | tt | slow | fast | limit | status |
 |---|---|---|---|---|---|---|
-| energy rise per 8-period interval, smallest of 8 | whole circuit, 100 mV start | 1088 ppm | -719 ppm | 3441 ppm | > 0 | open at slow, fast |
+| energy rise per 8-period interval, smallest of 8 | whole circuit, 100 mV start | 1087 ppm | -718 ppm | 3438 ppm | > 0 | open at slow, fast |
 | clock slips over 64 periods | whole circuit | 0 | 71 | 101 | 0 | open at slow, fast |
 | intervals without one valley then one peak pulse | whole circuit | 0 | 7 | 8 | 0 | open at slow, fast |
 | power into VDD, VDDL, IBIAS | whole circuit, start-up off | 39.7 nW | | | 10 nW | open |
-| start-up negative resistance Re Z | XA-XB, C0 and pads | -313 kohm | -350 kohm | -385 kohm | <= -180 kohm | met |
+| start-up negative resistance Re Z | XA-XB, C0 and pads | -299 kohm | -330 kohm | -370 kohm | <= -180 kohm | met |
 | pins' common mode in start-up | start-up bench | 72.6 mV | 65.9 mV | 82.5 mV | VDDL/2 +- 25 mV | met |
-| start-up amplifier current | SU high | 21.8 nA | 21.5 nA | 26.1 nA | | |
+| start-up amplifier current | SU high | 21.8 nA | 21.5 nA | 26.0 nA | | |
 | start-up amplifier off: leakage into each pin | pins at VDDL/2 | 0.12 pA | 0.03 pA | 0.26 pA | 5 pA (plan) | met |
 | start-up amplifier off: supply power | | 20 pW | 1.7 pW | 652 pW | 0.05 nW at tt (plan) | met at tt |
 | injection centre to extremum, worse pulse | inject, settled amplitude | 0.86 us | 3.5 us | no value | 2.5 us (extracted) | open |

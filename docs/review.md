@@ -17,7 +17,7 @@ signoff/nagtick.toml` as `make test` calls it.
 | 4 | Logic power under-budgeted | `model/budget.py` reads the Liberty; `whole` prints `power_vdd_nw`; `seqtr` prints the sequencer's power | measured: the sequencer takes 9.75 nW in `seqtr` at tt, budget.py's Liberty figure 9.0 nW; the power row is open |
 | 5 | Decap fill leaks tens of nW unseen | the flow script's leakage sum over every instance | not yet: the flow is not built (signoff/pending) |
 | 6 | The valley pulse shifts XA's centre | `whole` prints the centre error of every pulse from the 100 mV start; `inject` prints valley and peak apart | measured in CI; the slicer's ramp direction holds until its edge comes (docs/design-notes.md, notes 5 and 6) |
-| 7 | Pin leakage droops the common mode | `inject` runs a free frame before its pair; `whole` prints every pulse's centre error; `startup_off` prints the start-up amplifier's leakage into each pin (rows `startup_off_leak_xa`, `_xb`, 5 pA at every corner) | partly: the start-up share is in CI (0.12 / 0.03 / 0.26 pA in its own runs); the driver's share at fast is not measured (signoff/pending) |
+| 7 | Pin leakage droops the common mode | `inject` runs a free frame before its pair; `whole` prints every pulse's centre error; `startup_off` prints the start-up amplifier's leakage into each pin (rows `startup_off_leak_xa`, `_xb`, 5 pA at every corner) | partly: the start-up share is in CI (0.12 / 0.03 / 0.26 pA at tt / slow / fast); the driver's share at fast is not measured (signoff/pending) |
 | 8 | Benches start from states the circuit never reaches | `whole` reads the start amplitude back (row `whole_start_amplitude`, 100 +- 2 mV); `inject` from two start states (row `inject_start_states`, 0.1 us) | in CI |
 | 9 | A lost clock is permanent | the reset test in Icarus; a model record of a VDDL dip recovered by EN | not yet: the reset test and the model are not built (signoff/pending); EN low while VDD ramps is stated in the README |
 | 10 | Pulse-width spread overspends the timing budget | `inject` prints `tpulse_us` (row `inject_tpulse`, 0.8-1.2 us, every corner) | in CI |
