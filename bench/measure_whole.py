@@ -110,16 +110,20 @@ def interp(t, x, at):
     return np.interp(at, t, x)
 
 
+def motional_energy(d):
+    """0.5 Ls ils^2 + 0.5 Cs vcs^2 at every sample of a loaded record."""
+    return 0.5 * budget.motional_inductance() * d["ils"] ** 2 + 0.5 * budget.motional_capacitance() * d["vcs"] ** 2
+
+
 def measure(d, vdd, vddl):
     t = d["time"]
-    ls, cs = budget.motional_inductance(), budget.motional_capacitance()
     peaks = crossings(t, d["ils"], 0.0, True)
     valleys = crossings(t, d["ils"], 0.0, False)
     need = N_INJ * N_INTERVALS + 1
     if len(peaks) < need:
         raise MeasureError(f"only {len(peaks)} crystal peaks, need {need} (run too short or crystal stopped)")
     bounds = peaks[0:need:N_INJ]
-    energy = 0.5 * ls * d["ils"] ** 2 + 0.5 * cs * d["vcs"] ** 2
+    energy = motional_energy(d)
     e_b = interp(t, energy, bounds)
     rises = (e_b[1:] - e_b[:-1]) / e_b[:-1] * 1e6
     fig = {"energy_rise_min_ppm": float(rises.min())}

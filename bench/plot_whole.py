@@ -10,8 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-import budget  # noqa: E402
 import measure_whole as mw  # noqa: E402
 
 
@@ -21,7 +19,7 @@ def main(argv):
         return 1
     d = mw.load(argv[0])
     t = d["time"] * 1e3
-    e = 0.5 * budget.motional_inductance() * d["ils"] ** 2 + 0.5 * budget.motional_capacitance() * d["vcs"] ** 2
+    e = mw.motional_energy(d)
     fig, ax = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
     ax[0].plot(t, d["vd"] * 1e3, lw=0.6)
     ax[0].set_ylabel("v(XA)-v(XB) (mV)")
