@@ -43,8 +43,11 @@ a note says otherwise; the bench named is the one that showed it.
 7. **14 nW of crowbar in the ramp-direction inverter.** Symptom: the whole bench at typical read 36.6 nW;
    the VDD current showed 0.36 pC a period in one burst after each falling CLKS edge. Cause: the
    comparator output VC slews at its 0.5 nA tail current (about 0.17 V/us), so the C-element's output
-   DIRB moved just as slowly through an unstarved minimum inverter. Fix: that inverter is starved at about
-   5 nA, like S5 (the average VDD current over a period fell from 27 nA to 13.6 nA in a 92 us run).
+   DIRB moved just as slowly through an unstarved minimum inverter. Attempt: that inverter starved at about
+   5 nA, like S5: the average VDD current over a period fell from 27 nA to 13.6 nA in a 92 us run, but the
+   whole bench lost the clock in the third frame, with and without a three-device input stack (VC's low
+   level, 0.12-0.2 V, half-opens a minimum NMOS). Not in the design; the inverter stays unstarved and the
+   power row is open (signoff/pending).
 8. **Delay asymmetry.** Equal P and N ramp sources gave 9.2 us to the rising edge against 7.5 us to the
    falling one; the PMOS source at 8/3 the NMOS width gives 6.5 us and 7.0 us (single-block bench with a
    100 mV sine and a 25 mV centre step, tt).
@@ -118,6 +121,19 @@ biased to VDDL/2: an inverter fed from VDDL would need 0.20 V (slow) to 0.035 V 
 15. **gm/ID at the sweep's end.** (bench/gmid.sp) n read 1.14 instead of 1.23: numpy's one-sided
     gradient at VGS = 0. Fix: central differences of ln(ID), end points left out, n read between
     100 pA/um and 1 uA/um.
+
+21. **The whole bench at fast ran past its 40-minute limit in a CI run** (killed, no figures). Cause: the
+    tolerances of note 11 give about 137 000 time points for 65 periods (137 653 at tt); a run took 31 min
+    at tt on one core with seven other runs beside it, and more than 40 min at fast. Attempts, each a
+    whole-bench run at tt (scratch copies, not in the design): the KLU solver gave the same figures 3 %
+    faster; trtol=3 gave the same figures (1086.8 ppm, no slips) in 1298 s against 1866 s; every run with
+    trtol=7 or reltol=1e-3 stopped with 'timestep too small' between 17 us and 1.97 ms, naming the EN
+    inverter's output ENB in the bias tree (abstol 1e-12 to 1e-16, EN's source 1 kohm to 1 Mohm, a 6 fF
+    MIM on ENB, a long-channel inverter, and ENB's load removed: all stopped there, and 0.94 pF on the
+    IBIAS line too); with the EN inverter removed the run stopped at IBIAS during the first pulse, where
+    the line rises from 69 to 103 mV as the pulse generator's ramp pulls IB_PG up to 0.75 V. Fix so far:
+    the tolerances stay, the whole bench's time-out is 150 min and the inject bench's 60 min. Open: the
+    bias line's kick at each pulse (signoff/pending `bias_kick`).
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
