@@ -50,7 +50,7 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | row (bench) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | motional energy rise, smallest of 8 intervals from 100 mV (`whole`) | >= 0 ppm | 1087 | -718 | 3438 | met at tt; open at slow and fast |
-| clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (double count) |
+| clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (extra CLKS edges) |
 | intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
 | steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 39.7 | | | open |
 | start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |

@@ -47,7 +47,7 @@ and capacitors at their worst case), fast (ff, 1.32 V, 70 C, VDDL 0.165 V, best 
 | CLKS 10-90 % edge, slowest | whole circuit | 0.19 ns | 0.26 ns | 0.17 ns | 2.5 ns | met |
 
 At fast (70 C) the standard cells leak: the sequencer's own bench (`seqtr`) drew 147 nW there, and the
-whole bench 457 nW (with its clock double-counting).
+whole bench 457 nW (with extra CLKS edges).
 
 The jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so it is the comparator node's noise from .noise, referred to the input and divided by XA's
