@@ -78,8 +78,9 @@ On a fresh machine of this project's kind (the EDA tools, the IHP SG13G2 kit und
     make test    # what CI runs (.ci/run): builds from source, runs the tests, runs `signoff run` on every
                  # configuration in signoff/ and prints signoff/pending
 
-`make test` takes about an hour on 8 cores, against the specification's aim of 30 minutes: the whole
-circuit's 65 periods at trtol=1 take 31 min at typical and more at fast (docs/design-notes.md, note 21).
+`make test` took 32 min on 8 cores in a clean-clone CI run (the aim is 30 minutes): the whole circuit's
+65 periods at trtol=1 take 17 min at typical and 31 min at fast, and the other benches run beside them
+(docs/design-notes.md, note 21).
 
 Other targets: `make budget` (the error budget: energy, timing, noise and power per block),
 `make tables` (gm/ID tables and docs/gmid.png), `make seq` (the sequencer's gate and SPICE netlists).

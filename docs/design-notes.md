@@ -132,9 +132,11 @@ biased to VDDL/2: an inverter fed from VDDL would need 0.20 V (slow) to 0.035 V 
     MIM on ENB, a long-channel inverter, and ENB's load removed: all stopped there, and 0.94 pF on the
     IBIAS line too); with the EN inverter removed the run stopped at IBIAS during the first pulse, where
     the line rises from 69 to 103 mV as the pulse generator's ramp pulls IB_PG up to 0.75 V. Fix so far:
-    the tolerances stay, the whole bench's time-out is 240 min and the inject bench's 90 min (a full run on
-    8 cores here took 40 min at tt and about 75 min at fast for the whole bench, 10 to 20 min for an inject run, and one fast mismatch sample ran past 31 min). Open: the
-    bias line's kick at each pulse (signoff/pending `bias_kick`).
+    the tolerances stay, the whole bench's time-out is 240 min and the inject bench's 90 min (a
+    clean-clone CI run on 8 cores here took 17 min at tt and 31 min at fast for the whole bench and at
+    most 14 min for an inject run, 32 min for all of `make test`; with other runs beside it the whole
+    bench took up to 75 min at fast and one fast mismatch sample ran past 31 min). Open: the bias
+    line's kick at each pulse (signoff/pending `bias_kick`).
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
