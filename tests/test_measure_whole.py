@@ -134,6 +134,33 @@ def test_centre_error_sign(tmp_path):
     assert f["centre_p0_us"] == pytest.approx(0.0, abs=0.05)
 
 
+def shifted(data, valley_k, valley_us, peak_k, peak_us):
+    """The record with valley pulse valley_k and peak pulse peak_k moved by the given times."""
+    t = data[:, 0]
+    gv = np.zeros_like(t)
+    gp = np.zeros_like(t)
+    for k in range(8):
+        cv = (8 * k + 0.75) * T + (valley_us * 1e-6 if k == valley_k else 0)
+        cp = (8 * k + 1.25) * T + (peak_us * 1e-6 if k == peak_k else 0)
+        gv[(t >= cv - 0.5e-6) & (t < cv + 0.5e-6)] = VDD
+        gp[(t >= cp - 0.5e-6) & (t < cp + 0.5e-6)] = VDD
+    data[:, 4] = gv
+    data[:, 5] = gp
+    return data
+
+
+def test_centre_error_max_in_both_orders(tmp_path):
+    # the worse pulse is the valley pulse (3 us late) in one record, the peak pulse (3 us early) in the
+    # other; the row's figure is the larger magnitude, whatever its sign and place
+    a = run(write(tmp_path, shifted(record(), 0, 3.0, 5, -1.0), name="a.dat"))
+    b = run(write(tmp_path, shifted(record(), 0, 1.0, 5, -3.0), name="b.dat"))
+    assert a["centre_v0_us"] == pytest.approx(3.0, abs=0.05)
+    assert a["centre_p5_us"] == pytest.approx(-1.0, abs=0.05)
+    assert a["centre_error_max_us"] == pytest.approx(3.0, abs=0.05)
+    assert b["centre_p5_us"] == pytest.approx(-3.0, abs=0.05)
+    assert b["centre_error_max_us"] == pytest.approx(3.0, abs=0.05)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(mw.MeasureError):
         mw.load(str(tmp_path / "none.dat"))

@@ -56,6 +56,7 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |
 | start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner |
 | injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
+| pulse centre error, largest of the run from 100 mV (`whole`, project row) | <= 2.5 us | 2.60 | 4.66 | 7.93 | open at every corner: at tt the peak pulses come later each frame (0.84 us at the first pair, 2.60 us at the eighth) |
 | slicer edge jitter, .noise estimate (`jitter`) | <= 250 ns (extracted) | 103 | 98 | 2667 | open: no layout yet; fast misses |
 | gate pulse width (`inject`, project row) | 0.8-1.2 us | 1.06 | 1.17 | no value | met at tt and slow |
 | start amplitude read back (`whole`, project row) | 98-102 mV | 100.01 | 99.70 | 99.93 | met |

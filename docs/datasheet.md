@@ -42,6 +42,7 @@ and capacitors at their worst case), fast (ff, 1.32 V, 70 C, VDDL 0.165 V, best 
 | start-up amplifier off: leakage into each pin | pins at VDDL/2 | 0.12 pA | 0.03 pA | 0.26 pA | 5 pA (plan) | met |
 | start-up amplifier off: supply power | | 20 pW | 1.7 pW | 652 pW | 0.05 nW at tt (plan) | met at tt |
 | injection centre to extremum, worse pulse | inject, settled amplitude | 0.86 us | 3.5 us | no value | 2.5 us (extracted) | open |
+| pulse centre error, largest | whole circuit, 100 mV start, 8 pairs | 2.60 us | 4.66 us | 7.93 us | 2.5 us (project row) | open |
 | gate pulse width | inject | 1.06 us | 1.17 us | no value | 0.8-1.2 us | met at tt, slow |
 | slicer edge jitter (estimate from .noise) | input-referred, 1 Hz-1 MHz | 103 ns | 98 ns | 2667 ns | 250 ns (extracted) | open |
 | CLKS 10-90 % edge, slowest | whole circuit | 0.19 ns | 0.26 ns | 0.17 ns | 2.5 ns | met |

@@ -29,5 +29,5 @@ signoff/nagtick.toml` as `make test` calls it.
 | # | case | status |
 |---|---|---|
 | 1 | Four flip-flops can't hold a hand-over count; SU clears about 8 clocks after the slicer's first edges, at far too small an amplitude | still open and listed: the sequencer clears SU on the first frame wrap; the rule (hand-over only above about 125 mV at VDDL 0.15 V, from an amplitude detector or a counter powered only while SU is high) is in the RTL's header; the start-up record that would fail an early hand-over is not built |
-| 2 | After a 100 mV start the slicer's AC-coupled baseline drifts until the peak pulse is late or lost | held; partly fixed: the slicer takes both pins (the common mode is rejected), and its ramp direction turns only after the edge it heads for (docs/design-notes.md, notes 5 and 6), so the 64-period whole run at tt keeps every pulse pair; the corner run from the least hand-over amplitude with the coupling preset to its frame average is not built (signoff/pending `baseline_run`), and slow and fast are open |
+| 2 | After a 100 mV start the slicer's AC-coupled baseline drifts until the peak pulse is late or lost | held; partly fixed: the slicer takes both pins (the common mode is rejected), and its ramp direction turns only after the edge it heads for (docs/design-notes.md, notes 5 and 6), so the 64-period whole run at tt keeps every pulse pair; but its pulse centres drift late as the case says: the peak pulse from 0.84 us at the first pair to 2.60 us at the eighth, the valley pulses up to 2.57 us (CI run of the whole bench, schematic), over the 2.5 us of the injection-centre row (project row `whole_centre_drift`, open and listed); the corner run from the least hand-over amplitude with the coupling preset to its frame average is not built (signoff/pending `baseline_run`), and slow and fast are open |
 | 3 | FIRE_P decoded from a ripple count and the CLKS level spikes on wrong clock edges | fixed: FIRE_P is a latch (transparent while CLKS is low, holding "state 7 and injection mode") AND CLKS; `seqtr` prints the highest FIRE level outside its pulses (about 2 mV at every corner) |
