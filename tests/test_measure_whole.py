@@ -32,8 +32,10 @@ def square(t, t_rise, period, high, edge):
 
 
 def record(rises_ppm=(2000,) * 8, n_periods=65.0, drop_gp=None, swap=None, drop_clk=None,
-           extra_clk=None, amp=0.1, ivdd=5e-9):
-    """A record: amplitude steps at each peak pulse (period 8k+1.25) by the given energy rises."""
+           extra_clk=None, amp=0.1, ivdd=5e-9, late_v=None, late_p=None):
+    """A record: amplitude steps at each peak pulse (period 8k+1.25) by the given energy rises.
+    late_v and late_p map a pair's index to its valley or peak pulse's shift in us (later if positive)."""
+    late_v, late_p = late_v or {}, late_p or {}
     t = np.arange(0, n_periods * T, T / 600)
     scale = np.ones_like(t)
     a = 1.0
@@ -47,7 +49,8 @@ def record(rises_ppm=(2000,) * 8, n_periods=65.0, drop_gp=None, swap=None, drop_
     gv = np.zeros_like(t)
     gp = np.zeros_like(t)
     for k in range(8):
-        cv, cp = (8 * k + 0.75) * T, (8 * k + 1.25) * T
+        cv = (8 * k + 0.75) * T + late_v.get(k, 0) * 1e-6
+        cp = (8 * k + 1.25) * T + late_p.get(k, 0) * 1e-6
         if swap == k:  # the valley pulse half a period after the peak pulse instead of before it
             cv = (8 * k + 1.75) * T
         gv[(t >= cv - 0.5e-6) & (t < cv + 0.5e-6)] = VDD
@@ -122,38 +125,16 @@ def test_power_follows_current(tmp_path):
 
 
 def test_centre_error_sign(tmp_path):
-    data = record()
-    t = data[:, 0]
-    gv = np.zeros_like(t)
-    for k in range(8):
-        c = (8 * k + 0.75) * T + 2e-6  # every valley pulse 2 us late
-        gv[(t >= c - 0.5e-6) & (t < c + 0.5e-6)] = VDD
-    data[:, 4] = gv
-    f = run(write(tmp_path, data))
+    f = run(write(tmp_path, record(late_v={k: 2.0 for k in range(8)})))  # every valley pulse 2 us late
     assert f["centre_v0_us"] == pytest.approx(2.0, abs=0.05)
     assert f["centre_p0_us"] == pytest.approx(0.0, abs=0.05)
-
-
-def shifted(data, valley_k, valley_us, peak_k, peak_us):
-    """The record with valley pulse valley_k and peak pulse peak_k moved by the given times."""
-    t = data[:, 0]
-    gv = np.zeros_like(t)
-    gp = np.zeros_like(t)
-    for k in range(8):
-        cv = (8 * k + 0.75) * T + (valley_us * 1e-6 if k == valley_k else 0)
-        cp = (8 * k + 1.25) * T + (peak_us * 1e-6 if k == peak_k else 0)
-        gv[(t >= cv - 0.5e-6) & (t < cv + 0.5e-6)] = VDD
-        gp[(t >= cp - 0.5e-6) & (t < cp + 0.5e-6)] = VDD
-    data[:, 4] = gv
-    data[:, 5] = gp
-    return data
 
 
 def test_centre_error_max_in_both_orders(tmp_path):
     # the worse pulse is the valley pulse (3 us late) in one record, the peak pulse (3 us early) in the
     # other; the row's figure is the larger magnitude, whatever its sign and place
-    a = run(write(tmp_path, shifted(record(), 0, 3.0, 5, -1.0), name="a.dat"))
-    b = run(write(tmp_path, shifted(record(), 0, 1.0, 5, -3.0), name="b.dat"))
+    a = run(write(tmp_path, record(late_v={0: 3.0}, late_p={5: -1.0}), name="a.dat"))
+    b = run(write(tmp_path, record(late_v={0: 1.0}, late_p={5: -3.0}), name="b.dat"))
     assert a["centre_v0_us"] == pytest.approx(3.0, abs=0.05)
     assert a["centre_p5_us"] == pytest.approx(-1.0, abs=0.05)
     assert a["centre_error_max_us"] == pytest.approx(3.0, abs=0.05)
