@@ -137,6 +137,18 @@ biased to VDDL/2: an inverter fed from VDDL would need 0.20 V (slow) to 0.035 V 
     most 14 min for an inject run, 32 min for all of `make test`; with other runs beside it the whole
     bench took up to 75 min at fast and one fast mismatch sample ran past 31 min). Open: the bias
     line's kick at each pulse (signoff/pending `bias_kick`).
+22. **Pulse centres drift late over the 100 mV whole run** (CI run of the whole bench, schematic).
+    Symptom: at tt the peak pulse's centre comes 0.84 us after XA's peak at the first pair and 2.60 us at
+    the eighth, the valley pulses up to 2.57 us, over the 2.5 us bar (4.66 us at slow, 7.93 us at fast).
+    Cause: not found; the second review's case 2 (the slicer's AC-coupled baseline settling after the
+    first pulses) and the slicer's delay at a growing amplitude both fit, and no run tells them apart yet.
+    Fix: none yet; the project row `whole_centre_drift` holds every pulse of the run to 2.5 us and is
+    open (signoff/pending).
+23. **Extra CLKS edges at fast** (62-minute whole-bench run at fast, schematic). Symptom: 101 extra
+    clock edges and a pulse pair every 3 to 4 periods. Cause: CLKS itself toggles too often (156 rising
+    edges in 64 periods, 91 of 156 high phases under 3 us; the first falling edge 2.3 us after the pins'
+    falling crossing instead of about T/4), not the counter, which follows CLKS's rising edges as it
+    should. Fix: none yet; the slicer is tuned at tt only (signoff/pending, whole-circuit rows).
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
