@@ -31,14 +31,10 @@ Cl32 CLK32K 0 20f
 Cl4 CLK4K 0 20f
 
 .ic v(XA)={vcm} v(XB)={vcm} v(xxtal.m2)={vcm+xtal_i0_settled*36k}
-.ic v(xdut.xcore.xsl.vr)={vdd} v(xdut.xcore.xsl.vc)=0.1 v(xdut.xcore.xsl.dir)=0 v(xdut.xcore.xsl.dirb)={vdd}
-.ic v(xdut.xcore.xsl.x)={vdd} v(xdut.xcore.xsl.y)=0 v(xdut.xcore.xsl.z)={vdd}
-* sequencer: injection mode, count k0 (0 or 1), CLKS low
-.ic v(xdut.xseq.xq0_reg.net5)={q0*vdd} v(xdut.xseq.xq0_reg.net2)={(1-q0)*vdd} v(xdut.xseq.xq0_reg.net4)={(1-q0)*vdd} v(xdut.xseq.xq0_reg.net6)={q0*vdd}
-.ic v(xdut.xseq.xq1_reg.net5)=0 v(xdut.xseq.xq1_reg.net2)={vdd} v(xdut.xseq.xq1_reg.net4)={q0*vdd} v(xdut.xseq.xq1_reg.net6)={(1-q0)*vdd}
-.ic v(xdut.xseq.xq2_reg.net5)=0 v(xdut.xseq.xq2_reg.net2)={vdd} v(xdut.xseq.xq2_reg.net4)=0 v(xdut.xseq.xq2_reg.net6)={vdd}
-.ic v(xdut.xseq.xsun_reg.net5)={vdd} v(xdut.xseq.xsun_reg.net2)=0 v(xdut.xseq.xsun_reg.net4)={vdd} v(xdut.xseq.xsun_reg.net6)=0
-.ic v(xdut.xseq.xu_lat.qint)=0 v(xdut.xseq.xu_lat.qint_b)={vdd}
+.include bench/slicer_state.inc
+* sequencer: injection mode, count k0 (0 or 1), CLKS low (bench/seq_state.inc)
+.param sq0={q0} sq1=0 sq2=0
+.include bench/seq_state.inc
 
 * Trapezoidal integration (Gear damps the crystal). trtol=1, reltol=1e-4 and chgtol=1e-17: with coarser
 * steps trapezoidal ringing flips the flip-flops' slave latches on falling CLKS edges and the count

@@ -6,6 +6,7 @@ The deck writes, with ngspice's wrdata (one time column, a header of vector name
   vcs    voltage across the motional Cs    v(xdut.gv), v(xdut.gp)   driver gate pulses
   v(xdut.clks), v(CLK32K), v(CLK4K)        the slicer clock and the two outputs
   v(IBIAS), ivdd, ivddl, iib               pin voltage and the currents into VDD, VDDL, IBIAS
+  icore, isu, ipg, iseq                    each block's VDD current (bench/nagtick_metered.sp's meters)
 
 Crystal timing comes from the motional current: XA's peaks (differential maxima) are the rising zero
 crossings of ils, its valleys the falling ones (ils = -C dvd/dt). Interval boundaries are the peaks
@@ -19,6 +20,9 @@ Printed figures (name = number):
   pair_slips           intervals without exactly one valley pulse (GV) followed by one peak pulse (GP)
   power_nw             VDD*I(VDD) + VDDL*I(VDDL) + V(IBIAS)*I(IBIAS), averaged over intervals 1-7
                        (whole frames, the first left out as the start-up of the logic state), and its terms
+  power_core_nw, power_su_nw, power_pg_nw, power_seq_nw   each block's share of the VDD power over the
+                       same frames (core: bias tree and slicer; seq: the sequencer with its output loads),
+                       and power_vdd_rest_nw, the VDD power that no block meter carries (about 0)
   centre_v<k>_us, centre_p<k>_us   centre of each gate pulse (midpoint at VDD/2) minus the nearest
                        valley or peak; centre_error_max_us the largest magnitude
   clks_edge_ns         slowest 10-90 % edge of the slicer clock CLKS (rise or fall)
@@ -39,7 +43,9 @@ import budget  # noqa: E402  (crystal constants, one source for every bench)
 
 N_INJ = budget.N_INJ
 N_INTERVALS = 8
-COLUMNS = ("time", "vd", "vcs", "ils", "gv", "gp", "clks", "clk32k", "clk4k", "vibias", "ivdd", "ivddl", "iib")
+COLUMNS = ("time", "vd", "vcs", "ils", "gv", "gp", "clks", "clk32k", "clk4k", "vibias", "ivdd", "ivddl", "iib",
+           "icore", "isu", "ipg", "iseq")
+BLOCKS = ("core", "su", "pg", "seq")
 # header names that ngspice writes for each column above
 HEADER = {"v(xdut.gv)": "gv", "v(xdut.gp)": "gp", "v(xdut.clks)": "clks", "v(clk32k)": "clk32k",
           "v(clk4k)": "clk4k", "v(ibias)": "vibias"}
@@ -183,6 +189,12 @@ def measure(d, vdd, vddl):
     fig["power_vddl_nw"] = float(p_vddl * 1e9)
     fig["power_ibias_nw"] = float(p_ib * 1e9)
     fig["power_nw"] = float((p_vdd + p_vddl + p_ib) * 1e9)
+    p_blocks = 0.0
+    for b in BLOCKS:
+        p_b = vdd * avg(d["i" + b])
+        fig[f"power_{b}_nw"] = float(p_b * 1e9)
+        p_blocks += p_b
+    fig["power_vdd_rest_nw"] = float((p_vdd - p_blocks) * 1e9)
     period = (bounds[-1] - bounds[1]) / (N_INJ * (N_INTERVALS - 1))
     fig["vdd_charge_pc"] = float(avg(d["ivdd"]) * period * 1e12)
 

@@ -7,17 +7,20 @@
 * injection mode at count 6 with CLKS low (its storage nodes held by .ic), the slicer's ramp node at
 * VDD (XA's low half just ended). EN is high throughout; the start-up amplifier is off (SU low).
 * 65 crystal periods with trapezoidal integration and a 100 ns step limit (design review 11).
-* Every sample goes to whole.dat; bench/measure_whole.py reads it and prints the figures.
+* Every sample goes to whole.dat; bench/measure_whole.py reads it and prints the figures, each block's
+* share of the VDD power among them (the top level's wiring is copied with a 0 V meter at each block's
+* VDD pin in bench/nagtick_metered.sp). The deck prints its number of time points.
 *
 * Sources: IBIAS is 1 nA with 10 Gohm in parallel (a real current source) through a 0 V meter; EN and
 * the supplies through their own meters. Loads: 20 fF on CLK32K and CLK4K.
 .include bench/xtal.sp
 .include bench/xtal_start.inc
 .include ip/nagtick.sp
+.include bench/nagtick_metered.sp
 .param vcm={vddl/2}
 .param tclk={1/32768}
 
-Xdut XA XB CLK32K CLK4K EN IBIAS VDD VDDL 0 nagtick
+Xdut XA XB CLK32K CLK4K EN IBIAS VDD VDDL 0 nagtick_metered
 Xxtal XA XB xtal
 
 Vdd VDD 0 {vdd}
@@ -33,16 +36,11 @@ Cl4 CLK4K 0 20f
 
 * crystal start: rising zero crossing, 100 mV differential amplitude
 .ic v(XA)={vcm} v(XB)={vcm} v(xxtal.m2)={vcm+xtal_i0*36k}
-* slicer: XA's low half just ended, so the comparator output VC is low, the ramp direction DIR up, VR at
-* VDD, the C-element node high and CLKS low
-.ic v(xdut.xcore.xsl.vr)={vdd} v(xdut.xcore.xsl.vc)=0.1 v(xdut.xcore.xsl.dir)=0 v(xdut.xcore.xsl.dirb)={vdd}
-.ic v(xdut.xcore.xsl.x)={vdd} v(xdut.xcore.xsl.y)=0 v(xdut.xcore.xsl.z)={vdd}
-* sequencer: injection mode, count 6, CLKS low (storage nodes of each flip-flop and the latch)
-.ic v(xdut.xseq.xq0_reg.net5)=0      v(xdut.xseq.xq0_reg.net2)={vdd} v(xdut.xseq.xq0_reg.net4)={vdd} v(xdut.xseq.xq0_reg.net6)=0
-.ic v(xdut.xseq.xq1_reg.net5)={vdd}  v(xdut.xseq.xq1_reg.net2)=0     v(xdut.xseq.xq1_reg.net4)={vdd} v(xdut.xseq.xq1_reg.net6)=0
-.ic v(xdut.xseq.xq2_reg.net5)={vdd}  v(xdut.xseq.xq2_reg.net2)=0     v(xdut.xseq.xq2_reg.net4)=0     v(xdut.xseq.xq2_reg.net6)={vdd}
-.ic v(xdut.xseq.xsun_reg.net5)={vdd} v(xdut.xseq.xsun_reg.net2)=0    v(xdut.xseq.xsun_reg.net4)={vdd} v(xdut.xseq.xsun_reg.net6)=0
-.ic v(xdut.xseq.xu_lat.qint)=0       v(xdut.xseq.xu_lat.qint_b)={vdd}
+* slicer: XA's low half just ended (bench/slicer_state.inc)
+.include bench/slicer_state.inc
+* sequencer: injection mode, count 6, CLKS low (bench/seq_state.inc)
+.param sq0=0 sq1=1 sq2=1
+.include bench/seq_state.inc
 
 * Trapezoidal integration (Gear damps the crystal). trtol=1, reltol=1e-4 and chgtol=1e-17: with coarser
 * steps trapezoidal ringing flips the flip-flops' slave latches on falling CLKS edges and the count
@@ -55,6 +53,7 @@ Cl4 CLK4K 0 20f
 set wr_singlescale
 set wr_vecnames
 save XA XB xxtal.m2 i(l.xxtal.ls) xdut.gv xdut.gp xdut.clks CLK32K CLK4K xdut.su IBIAS i(Vdd) i(Vddl) i(Vib)
+save i(v.xdut.vm_core) i(v.xdut.vm_su) i(v.xdut.vm_pg) i(v.xdut.vm_seq)
 tran 5n 1.983642578e-3 0 100n
 let vd = v(XA) - v(XB)
 let vcs = v(xxtal.m2) - v(XB)
@@ -62,6 +61,14 @@ let ils = i(l.xxtal.ls)
 let ivdd = -i(Vdd)
 let ivddl = -i(Vddl)
 let iib = i(Vib)
-wrdata whole.dat vd vcs ils v(xdut.gv) v(xdut.gp) v(xdut.clks) v(CLK32K) v(CLK4K) v(xdut.su) v(IBIAS) ivdd ivddl iib
+* each block's VDD current, through the metered copy's 0 V sources (current into the block)
+let icore = i(v.xdut.vm_core)
+let isu = i(v.xdut.vm_su)
+let ipg = i(v.xdut.vm_pg)
+let iseq = i(v.xdut.vm_seq)
+wrdata whole.dat vd vcs ils v(xdut.gv) v(xdut.gp) v(xdut.clks) v(CLK32K) v(CLK4K) v(xdut.su) v(IBIAS) ivdd ivddl iib icore isu ipg iseq
+* the run's number of time points, a design figure (run time; design review 18)
+let time_points = length(time)
+echo "time_points = $&time_points"
 .endc
 .end

@@ -19,7 +19,10 @@ LS = budget.motional_inductance()
 CS = budget.motional_capacitance()
 VDD = 1.2
 VDDL = 0.15
-HEADER = "time vd vcs ils v(xdut.gv) v(xdut.gp) v(xdut.clks) v(CLK32K) v(CLK4K) v(IBIAS) ivdd ivddl iib"
+HEADER = ("time vd vcs ils v(xdut.gv) v(xdut.gp) v(xdut.clks) v(CLK32K) v(CLK4K) v(IBIAS) ivdd ivddl iib"
+          " icore isu ipg iseq")
+# each block's share of the VDD current in record(): core, start-up, pulse generator, sequencer
+SHARES = (0.2, 0.01, 0.09, 0.7)
 
 
 def square(t, t_rise, period, high, edge):
@@ -67,6 +70,7 @@ def record(rises_ppm=(2000,) * 8, n_periods=65.0, drop_gp=None, swap=None, drop_
     clk4 = square(t, 4.25 * T, 8 * T, VDD, 1e-6)
     cols = [t, vd, vcs, ils, gv, gp, clks, clk32, clk4,
             np.full_like(t, 0.1), np.full_like(t, ivdd), np.full_like(t, 1e-10), np.full_like(t, 1e-9)]
+    cols += [np.full_like(t, ivdd * f) for f in SHARES]
     return np.column_stack(cols)
 
 
@@ -122,6 +126,26 @@ def test_clock_slips(tmp_path):
 def test_power_follows_current(tmp_path):
     f = run(write(tmp_path, record(ivdd=10e-9)))
     assert f["power_vdd_nw"] == pytest.approx(12.0, rel=0.005)
+
+
+def test_block_shares_follow_their_meters(tmp_path):
+    f = run(write(tmp_path, record(ivdd=10e-9)))
+    for name, share in zip(("core", "su", "pg", "seq"), SHARES):
+        assert f[f"power_{name}_nw"] == pytest.approx(12.0 * share, rel=0.005)
+    assert f["power_vdd_rest_nw"] == pytest.approx(0.0, abs=1e-3)
+    # the block columns named in another order are read by their names, not their places
+    data = record(ivdd=10e-9)
+    data[:, [-4, -1]] = data[:, [-1, -4]]
+    hdr = HEADER.replace("icore isu ipg iseq", "iseq isu ipg icore")
+    g = run(write(tmp_path, data, header=hdr, name="b.dat"))
+    assert g["power_seq_nw"] == pytest.approx(12.0 * SHARES[3], rel=0.005)
+    assert g["power_core_nw"] == pytest.approx(12.0 * SHARES[0], rel=0.005)
+
+
+def test_block_meter_missing_fails(tmp_path):
+    data = record()[:, :-1]
+    with pytest.raises(mw.MeasureError):
+        run(write(tmp_path, data, header=HEADER.replace(" iseq", "")))
 
 
 def test_centre_error_sign(tmp_path):
