@@ -92,6 +92,34 @@ biased to VDDL/2: an inverter fed from VDDL would need 0.20 V (slow) to 0.035 V 
    capacitor, then the first detector inverter at L = 8 um (1.2 um2 of gate). Fix: MIM ramp capacitor and
    L = 2 um for that inverter (0.75 nA left for both channels).
 
+Second pulse generator (a reference-trip one-shot behind a cascode; pg bench, schematic, runs named by
+corner):
+
+24. **A pulse of 3.5 ns** (tt). Cause: G's rising edge lifted the floating detector node F through the NOR's
+    gate-drain capacitance, which ended the pulse at once. Fix: F drives the NOR only through two inverters.
+25. **Pulses of 70-90 ns at fast.** Cause: the same coupling (F lifted by 65 mV) against a threshold of
+    0.1 V. Fix: as note 24.
+26. **Tpulse 3.8 us at slow.** Cause: the cascode's gate, taken from a MIM divider, followed VDD; IB_PG fell
+    to 0.02 V and the sink went into triode. Fix: the cascode and reference gates are each a minimum MIM,
+    driven by the delayed FIRE, onto an NMOS gate capacitor that clamps near its own threshold at every
+    corner.
+27. **Tpulse 1.4 times longer at slow than at tt.** Cause: a trip reference that followed VDD, and more sink
+    current at tt. Fix: the clamp of note 26 on the reference too (ratio 1.3).
+28. **0.51 nW at tt, over the 0.4 nW line.** Cause: the ramp ran on to VSS after the trip, and minimum
+    devices leaked with VDD across them. Fix: a cut-off switch on the ramp, PMOS of L 0.3 um, stacked NMOS,
+    a narrower NOR PMOS: 0.396 nW. A longer input inverter (L 0.4 um) raised it to 0.61 nW (a longer lv NMOS
+    leaks more in this kit) and is not used.
+29. **Tpulse 0.28 us at fast** (open, signoff/pending `pg_tpulse_min`). Cause: the bias tree's diode unit
+    sits at about 10 mV of VGS at ff, 70 C, so every mirror output is in triode and the five-unit IB_PG sink
+    gives 15-23 nA (a DC sweep of the bench's copy of that branch). Fix: none yet in the pulse generator,
+    which times 5 nA as at tt; the bias tree needs a diode that stays saturated at fast.
+
+## Driver (ip/driver.sp)
+
+30. **41 and 26 pA into XA and XB at fast with the driver off** (pg bench, first cut's two W 0.5 um devices a
+    switch). Fix: each pull-down a stack of five minimum NMOS and each pull-up a stack of three: 12.3 and
+    5.4 pA, and the pins still settle within 5 % of their targets in 35-44 ns.
+
 ## Simulation (bench/whole.sp, bench/inject.sp, bench/seq_tr.sp)
 
 11. **The count advanced on falling CLKS edges.** Symptom: in the whole circuit the ripple counter toggled
