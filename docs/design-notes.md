@@ -193,3 +193,21 @@ corner):
     about 6 nW planned with the output loads: a toggling dfrbpq_1 takes about 53 fJ a cycle by the Liberty
     (the rising edge's energy is booked on Q), not the 36 fJ of the plan, and the latch gated at 32 kHz
     adds 1.3 nW. Open: see signoff/pending.
+
+## Blocks built but not adopted (kept on the branch blocks-in-progress)
+
+31. **An integrating slicer missed its delay and its power** (its own bench, bench/slicer.sp on that
+    branch, schematic, tt / slow / fast). Symptom: settled edge errors -1.8 and -0.56 us at tt, +1.97 and
+    +3.79 us at slow, about -7 us at fast; 8.2 nW at tt against about 1.7. Cause at fast: the bias tree's
+    NMOS diodes at 0.1 nA sit in triode at ff, 70 C (the pulse generator's note 29 has the same root), so
+    the ramp currents are not the bias. Fix not found yet: a bias diode that stays in saturation at ff
+    (a cascoded or self-cascoded unit) comes first; the first cut's slicer stays.
+32. **The whole bench stopped with the start-up amplitude detector and the AMP hand-over** (whole bench at
+    tt, schematic, first cut's slicer). Symptom: "timestep too small" at 185 us, on the VDDL source. Cause
+    not found: the new start-up block (on VDDL through its common-mode generator, off in injection mode) and
+    the sequencer with its added flip-flop were changed together. Fix: none yet; the next run changes one
+    of them at a time.
+33. **A tb that waited on a counter from a second always block never fired** (Icarus, the sequencer's quick
+    look). Symptom: AMP never rose, SU never cleared. Cause: two `always @(posedge clks)` blocks, one
+    counting and one testing the count, run in either order. Fix: an `initial` block with `wait` on the
+    count.
