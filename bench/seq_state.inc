@@ -13,8 +13,6 @@
 .ic v(xdut.xseq.xq2_reg.net5)={sq2*vdd} v(xdut.xseq.xq2_reg.net2)={(1-sq2)*vdd} v(xdut.xseq.xq2_reg.net4)={sm2*vdd} v(xdut.xseq.xq2_reg.net6)={(1-sm2)*vdd}
 * injection mode: sun = 1; its master holds D = EN (high) while its clock (not q2) is low
 .ic v(xdut.xseq.xsun_reg.net5)={vdd} v(xdut.xseq.xsun_reg.net2)=0 v(xdut.xseq.xsun_reg.net4)={vdd} v(xdut.xseq.xsun_reg.net6)=0
-* the peak flag (the NAND pair pk, pkb) is set in state 7 and holds through state 0 into the peak
-* request; count 0 is given as the frame that has just cleared SU (pk low, FIRE_P low, no pulse
-* pending), so a deck never starts inside a peak request
-.param spk={sq0*sq1*sq2}
-.ic v(xdut.xseq.pk)={spk*vdd} v(xdut.xseq.pkb)={(1-spk)*vdd}
+* the peak request's latch (u_lat, gated by CLKS) holds 0 at the start states that the decks use
+* (counts 0, 1 and 6 with CLKS low: no peak request pending)
+.ic v(xdut.xseq.xu_lat.qint)=0 v(xdut.xseq.xu_lat.qint_b)={vdd}
