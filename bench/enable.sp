@@ -61,8 +61,10 @@ tran 5n 320.4345703125u 0 100n
 let pin = -v(VDD)*i(Vdd) - v(VDDL)*i(Vddl) + v(IBIAS)*i(Vib)
 wrdata enable_b.dat v(EN) v(CLK32K) v(CLK4K) v(xdut.clks) v(xdut.fire_v) v(xdut.fire_p) v(xdut.gv) v(xdut.gp) v(xdut.su) pin
 let npts_all = npts_all + length(time)
-* runs c and d: EN high, IBIAS at 0 and at 2 nA (EN's PWL falls only at toff, after these runs end)
+* runs c and d: EN high throughout, IBIAS at 0 and at 2 nA (toff and ton moved past the runs' end)
 alterparam ena=1
+alterparam toff=1
+alterparam ton=2
 alterparam ibias=0
 reset
 tran 5n 122.0703125u 0 100n

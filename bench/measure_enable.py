@@ -33,7 +33,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure_whole import MeasureError, crossings  # noqa: E402
+from measure_whole import MeasureError, crossings, mean_over, read_table  # noqa: E402
 
 T = 1 / 32768
 HEADER = {"time": "time", "v(en)": "en", "v(clk32k)": "clk32k", "v(clk4k)": "clk4k", "v(xdut.clks)": "clks",
@@ -44,32 +44,17 @@ RUNS = {"a": 10.5 * T, "b": 10.5 * T, "c": 4 * T, "d": 4 * T}
 
 
 def load(path, t_end):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no file {path}")
-    with open(path) as f:
-        names = [HEADER.get(h.lower(), h.lower()) for h in f.readline().split()]
-    if sorted(names) != sorted(HEADER.values()):
-        raise MeasureError(f"{path}: columns {names}, expected {sorted(HEADER.values())}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise MeasureError(f"{path}: unparsed line: {e}")
-    if data.shape[0] < 20 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: {data.shape[0]} rows, or non-finite samples")
-    d = {n: data[:, i] for i, n in enumerate(names)}
-    if np.any(np.diff(d["time"]) < 0) or d["time"][-1] < t_end * (1 - 1e-6):
-        raise MeasureError(f"{path}: time runs backwards or ends at {d['time'][-1]:.6g} s before {t_end:.6g} s")
+    """One enable run's table: every column of HEADER and no other, running to t_end."""
+    d = read_table(path, HEADER, HEADER.values(), 20)
+    if sorted(d) != sorted(HEADER.values()):
+        raise MeasureError(f"{path}: columns {sorted(d)}, expected {sorted(HEADER.values())}")
+    if d["time"][-1] < t_end * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {d['time'][-1]:.6g} s before {t_end:.6g} s")
     return d
 
 
 def average(d, name, t0, t1):
-    t = d["time"]
-    m = (t >= t0) & (t <= t1)
-    if np.sum(m) < 2:
-        raise MeasureError(f"no samples between {t0:.6g} and {t1:.6g} s")
-    tt = np.concatenate(([t0], t[m], [t1]))
-    xx = np.interp(tt, t, d[name])
-    return np.trapezoid(xx, tt) / (t1 - t0)
+    return mean_over(d["time"], d[name], t0, t1)
 
 
 def longest_mid(t, x, lo, hi):

@@ -22,25 +22,17 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure_whole import MeasureError, crossings, pulses  # noqa: E402
+from measure_whole import MeasureError, crossings, pulses, read_table  # noqa: E402
 
 HEADER = {"time": "time", "ils": "ils", "v(xdut.gv)": "gv", "v(xdut.gp)": "gp"}
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no file {path}")
-    with open(path) as f:
-        names = [HEADER.get(h.lower(), h.lower()) for h in f.readline().split()]
-    if sorted(names) != sorted(HEADER.values()):
-        raise MeasureError(f"{path}: columns {names}, expected {sorted(HEADER.values())}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise MeasureError(f"{path}: unparsed line: {e}")
-    if data.shape[1] != len(names) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or non-finite samples")
-    return {n: data[:, i] for i, n in enumerate(names)}
+    """The inject bench's table: every column of HEADER and no other."""
+    d = read_table(path, HEADER, HEADER.values(), 100)
+    if sorted(d) != sorted(HEADER.values()):
+        raise MeasureError(f"{path}: columns {sorted(d)}, expected {sorted(HEADER.values())}")
+    return d
 
 
 def pair(d, vdd):

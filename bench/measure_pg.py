@@ -36,6 +36,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure_whole import MeasureError, mean_over, read_table  # noqa: E402
+
 COLUMNS = ["v(fire_v)", "v(fire_p)", "v(gv)", "v(gp)", "v(xa)", "v(xb)", "v(line)", "v(ib_pg)",
            "ipg", "iddl", "ixa", "ixb", "v(vdd)", "v(vddl)"]
 IDLE_MARGIN = 1e-6
@@ -60,28 +63,9 @@ DRIVER_GATES = [(g, ["XA", "XB", "VDDL", "0"]) for g in ("GV", "GP")]
 CHANNELS = (("xpg.xv.", "fire_v", "gv"), ("xpg.xp.", "fire_p", "gp"))
 
 
-class MeasureError(Exception):
-    pass
-
-
 def load(path):
     """Columns of a wrdata file by lower-case name; the node columns beyond COLUMNS are kept too."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no file {path}")
-    with open(path) as f:
-        names = [h.lower() for h in f.readline().split()]
-    missing = [c for c in ["time"] + COLUMNS if c not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing columns {missing}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise MeasureError(f"{path}: unparsed line: {e}")
-    if data.shape[1] != len(names) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or non-finite samples")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")  # equal times (a repeated sample) are kept
-    return {n: data[:, i] for i, n in enumerate(names)}
+    return read_table(path, None, ["time"] + COLUMNS, 100)
 
 
 def node(d, name, prefix="", fire="", g=""):
@@ -114,16 +98,6 @@ def crossings(t, v, level, rising):
     a, b = v[:-1] - level, v[1:] - level
     idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
-
-
-def mean_over(t, y, t0, t1):
-    """Time average of y over [t0, t1] (trapezoidal, with the end points interpolated)."""
-    if not t0 < t1:
-        raise MeasureError(f"empty window {t0}..{t1}")
-    m = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[m], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
-    return np.trapezoid(yy, tt) / (t1 - t0)
 
 
 def pulses_after(t, fire, g, half):

@@ -55,28 +55,54 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
-    """Columns of a wrdata file with a header line, by the names in COLUMNS."""
+def read_table(path, header=None, required=(), min_rows=100):
+    """Every column of an ngspice wrdata table (wr_singlescale, wr_vecnames): {name: samples}.
+
+    Column names are the header's, lower case, renamed through the map header where it has them. The table
+    must hold the required columns, parse as numbers throughout, have a value in every column of every
+    line, at least min_rows lines, finite samples and a time that never runs backwards (a repeated sample,
+    at an equal time, is kept). Anything else raises MeasureError.
+    """
+    header = header or {}
     if not os.path.isfile(path):
         raise MeasureError(f"no file {path}")
     with open(path) as f:
-        header = f.readline().split()
-    names = [HEADER.get(h.lower(), h.lower()) for h in header]
-    missing = [c for c in COLUMNS if c not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing columns {missing} (header {header})")
+        first = f.readline().split()
+    names = [header.get(h.lower(), h.lower()) for h in first]
+    missing = [c for c in required if c not in names]
+    if not names or names[0] != "time" or missing:
+        raise MeasureError(f"{path}: missing columns {missing or ['time']} (header {first})")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as e:
         raise MeasureError(f"{path}: unparsed line: {e}")
-    if data.shape[1] != len(names) or data.shape[0] < 100:
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {len(names)}")
+    if data.shape[1] != len(names) or data.shape[0] < min_rows:
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {len(names)} "
+                           f"columns and at least {min_rows} rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite samples")
-    t = data[:, 0]
-    if np.any(np.diff(t) < 0):
+    if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return {c: data[:, names.index(c)] for c in COLUMNS}
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def load(path):
+    """The whole bench's table, by the names in COLUMNS."""
+    d = read_table(path, HEADER, COLUMNS, 100)
+    return {c: d[c] for c in COLUMNS}
+
+
+def mean_over(t, y, t0, t1):
+    """Time average of y over [t0, t1] (trapezoidal, the end points interpolated); at least two samples
+    must lie inside the window."""
+    if not t0 < t1:
+        raise MeasureError(f"empty window {t0:.6g}..{t1:.6g} s")
+    m = (t > t0) & (t < t1)
+    if np.sum(m) < 2:
+        raise MeasureError(f"fewer than two samples between {t0:.6g} and {t1:.6g} s")
+    tt = np.concatenate(([t0], t[m], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return np.trapezoid(yy, tt) / (t1 - t0)
 
 
 def crossings(t, x, level, rising=True):

@@ -8,10 +8,8 @@
 * FIRE_P falls half a period after that. The second pair repeats at 8.75 T and 9.25 T; the run ends at
 * 10 T. FIRE_V and FIRE_P come from pulse sources with 1 ns edges through 5 kohm (a standard-cell output).
 *
-* IB_PG sink: a bench copy of the bias tree's branch (ip/bias.sp): the diode unit (W 1 um, L 2 um) fed
-* by 1 nA through 10 Gohm, five units in parallel out to IB_PG, and the tree's other eight unit gates
-* (ISL's four in series, IB_SU's four, here with their drains at VSS) as the line's load, with the tree's
-* wire estimates (2 fF on the line, 1 fF on IB_PG). The line is printed as the kick.
+* IB_PG sink: the bias tree (ip/bias.sp, EN high) fed by 1 nA through 10 Gohm; its five-unit IB_PG output
+* is the PG's sink, its other outputs sink from a fixed 0.6 V. Its gate line (LINE) is printed as the kick.
 *
 * 0 V meters: Vmpg in the PG's VDD, Vmxa and Vmxb between the driver and the pins (the driver's current
 * into each pin). Trapezoidal integration with a 100 ns step limit (the crystal's energy is not read
@@ -20,6 +18,7 @@
 * figures. The deck prints its number of time points.
 .include bench/xtal.sp
 .include bench/xtal_start.inc
+.include ip/bias.sp
 .param vcm={vddl/2}
 .param tclk={1/32768}
 .param tlead=0.5u
@@ -40,31 +39,20 @@ Rfv fvs FIRE_V 5k
 Vfp fps 0 pulse(0 {vdd} {1.25*tclk-tlead} 1n 1n {0.5*tclk-1n} {8*tclk})
 Rfp fps FIRE_P 5k
 
-* the bias tree's IB_PG branch and the rest of its line's load
+* the bias tree itself (ip/bias.sp, with its wire estimates), fed by 1 nA through 10 Gohm; its IBIAS line is
+* LINE here. Its ISL and IB_SU outputs sink from a 0.6 V source (their loads sit 0.2-0.9 V above VSS)
 Ib 0 ibs 1n
 Rib ibs LINE 10g
-XMB0 LINE LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMG1 IB_PG LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMG2 IB_PG LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMG3 IB_PG LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMG4 IB_PG LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMG5 IB_PG LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS1 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS3 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS4 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU1 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU2 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU3 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU4 0 LINE 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-CWL LINE 0 2f
-CWI IB_PG 0 1f
+Xbias LINE OUTS IB_PG OUTS VDD VDD 0 nagtick_bias
+Vouts OUTS 0 0.6
 
 * crystal start: rising zero crossing at the corner's settled amplitude
 .ic v(XA)={vcm} v(XB)={vcm} v(xxtal.m2)={vcm+xtal_i0_settled*36k}
 
-* rshunt=1e13 as in every deck with the crystal fixture, which cancels it on the motional nodes
-.options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13
+* rshunt=1e13 as in every deck with the crystal fixture, which cancels it on the motional nodes; trtol=1
+* as in the whole bench: with the default (7) the fast run stopped at the end of the first peak pulse
+* (timestep too small on the idle valley channel's FB node) once the ramp capacitor was 2.22 um
+.options method=trap trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13
 
 .control
 set wr_singlescale

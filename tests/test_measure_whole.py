@@ -199,3 +199,45 @@ def test_no_environment_fails(monkeypatch):
     for k in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDL"):
         monkeypatch.delenv(k, raising=False)
     assert mw.main([]) == 1
+
+
+def table(tmp_path, lines, name="t.dat"):
+    p = tmp_path / name
+    p.write_text("\n".join(lines) + "\n")
+    return str(p)
+
+
+def test_read_table_known_and_renamed(tmp_path):
+    rows = [f"{k * 1e-6:.6e} {0.5 * k:.6e} {2.0:.6e}" for k in range(5)]
+    d = mw.read_table(table(tmp_path, ["time v(XDUT.GV) ivdd"] + rows), {"v(xdut.gv)": "gv"}, ["gv"], 5)
+    assert sorted(d) == ["gv", "ivdd", "time"]
+    assert d["gv"][4] == pytest.approx(2.0)
+    assert d["time"][1] == pytest.approx(1e-6)
+
+
+def test_read_table_bad_inputs_fail(tmp_path):
+    good = [f"{k * 1e-6:.6e} {0.5 * k:.6e}" for k in range(5)]
+    cases = {
+        "short.dat": ["time gv"] + good[:4],                               # fewer rows than asked for
+        "missing.dat": ["time gp"] + good,                                 # required column absent
+        "ragged.dat": ["time gv"] + good[:2] + ["3e-6"] + good[3:],         # a line without its value
+        "garbled.dat": ["time gv"] + good[:2] + ["3e-6 x.y"] + good[3:],   # an unparsed number
+        "back.dat": ["time gv"] + good[:2] + ["1e-7 1.0"] + good[3:],      # time runs backwards
+        "nan.dat": ["time gv"] + good[:2] + ["3e-6 nan"] + good[3:],       # a non-finite sample
+        "notime.dat": ["gv time"] + good,                                  # first column is not time
+    }
+    for name, lines in cases.items():
+        with pytest.raises(mw.MeasureError):
+            mw.read_table(table(tmp_path, lines, name), None, ["gv"], 5)
+    with pytest.raises(mw.MeasureError):
+        mw.read_table(str(tmp_path / "none.dat"), None, ["gv"], 5)
+
+
+def test_mean_over_known_and_empty():
+    t = np.linspace(0.0, 1.0, 101)
+    assert mw.mean_over(t, 3.0 * t, 0.0, 1.0) == pytest.approx(1.5, rel=1e-6)
+    assert mw.mean_over(t, 3.0 * t, 0.5, 1.0) == pytest.approx(2.25, rel=1e-6)
+    with pytest.raises(mw.MeasureError):
+        mw.mean_over(t, t, 0.6, 0.6)
+    with pytest.raises(mw.MeasureError):
+        mw.mean_over(t, t, 0.501, 0.5095)

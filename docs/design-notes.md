@@ -112,7 +112,23 @@ corner):
 29. **Tpulse 0.28 us at fast** (open, signoff/pending `pg_tpulse_min`). Cause: the bias tree's diode unit
     sits at about 10 mV of VGS at ff, 70 C, so every mirror output is in triode and the five-unit IB_PG sink
     gives 15-23 nA (a DC sweep of the bench's copy of that branch). Fix: none yet in the pulse generator,
-    which times 5 nA as at tt; the bias tree needs a diode that stays saturated at fast.
+    which times 5 nA as at tt; the bias tree needs a diode that stays saturated at fast. Mended by note 34
+    and a ramp capacitor of 2.22 um (from 2.3 um): Tpulse 1.05-1.10 / 1.13-1.18 / 0.95 us at tt / slow /
+    fast (pg bench, schematic, with the tree itself in place of its copied branch).
+
+## Bias tree (ip/bias.sp)
+
+34. **Every mirror output of the tree 3.7x its ratio at fast, 1.14x at tt.** Cause: a diode's VDS is its
+    VGS; the core NMOS unit (W 1 um, L 2 um) carries 1 nA at VGS 69 / 147 / 11 mV at tt / slow / fast, so
+    at ff, 70 C it sits in triode while its outputs, at VDS 0.15 V, are saturated. A narrower, longer unit
+    does not mend it: W 0.15 um, L 20 um still sits at 37 mV and gives 1.5x at fast (scratch operating
+    points, five units at 0.15 V against the diode). Fix: the thick-oxide NMOS (sg13_hv_nmos, same unit
+    size): VGS 0.43 / 0.51 / 0.32 V and 0.977 / 0.970 / 0.984x at the three corners. Cost: the IBIAS pin
+    at 0.43 V takes 0.43 nW at tt (0.07 before), and each output needs about 0.1 V of compliance.
+35. **The pg bench stopped at fast** ("timestep too small" on the idle valley channel's FB node at the end
+    of the first peak pulse) once the ramp capacitor was 2.22 um. Cause: the bench ran at ngspice's default
+    trtol (7); the whole bench runs at 1. Fix: trtol=1 in the pg bench; Tpulse at fast reads 0.95 us there
+    (5 779 time points against 4 157).
 
 ## Driver (ip/driver.sp)
 
@@ -193,6 +209,17 @@ corner):
     about 6 nW planned with the output loads: a toggling dfrbpq_1 takes about 53 fJ a cycle by the Liberty
     (the rising edge's energy is booked on Q), not the 36 fJ of the plan, and the latch gated at 32 kHz
     adds 1.3 nW. Open: see signoff/pending.
+
+## Enable and bias faults (bench/enable.sp)
+
+36. **EN low draws 54 uW and leaves CLKS high** (enable bench at tt, schematic, first cut's slicer; its
+    first completed run). Symptom: with EN low the circuit takes 53.5 uW and CLKS sits at VDD; with IBIAS
+    at 0 it takes 316 nW against 32 nW at 1 nA. Cause: EN low pulls both detector outputs A and B high
+    through PMOS switches, while the low detector's NMOS (gate VR, at VDD) is on: a path from VDD to VSS
+    through two minimum devices; and A, B high is the C-element's "VR low" state, so CLKS goes high, not
+    low as the slicer's header said. Fix: the slicer's off state must cut its detectors' paths and hold
+    CLKS low; the enable bench is where it shows (its runs c and d, IBIAS at 0 and 2 nA, ran past EN's
+    fall in that run: their EN is now held high throughout).
 
 ## Blocks built but not adopted (kept on the branch blocks-in-progress)
 
