@@ -26,8 +26,10 @@
 * EN inverter: minimum devices, its leakage is pA
 XMI1 ENB EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI2 ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* EN low: gate line to VSS (W 0.3 um, L 0.13 um: on resistance << the line's nA impedance)
-XMEN IBIAS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* EN low: gate line to VSS. Thick-oxide too (W 0.3 um, L 0.45 um, the kit's shortest): a core NMOS here
+* (W 0.3 um, L 0.13 um) leaked 0.2 nA of the 1 nA at ff, 70 C, with the line at 0.31 V, and every output
+* read 0.82x its ratio (scratch operating point of the tree at fast)
+XMEN IBIAS ENB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * input diode: one unit; IBIAS feeds its drain, its gate and drain are the line IBIAS
 XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ISL: four units in series = 1/4 of IBIAS (0.25 nA), the slicer's whole reference

@@ -113,7 +113,7 @@ corner):
     sits at about 10 mV of VGS at ff, 70 C, so every mirror output is in triode and the five-unit IB_PG sink
     gives 15-23 nA (a DC sweep of the bench's copy of that branch). Fix: none yet in the pulse generator,
     which times 5 nA as at tt; the bias tree needs a diode that stays saturated at fast. Mended by note 34
-    and a ramp capacitor of 2.22 um (from 2.3 um): Tpulse 1.05-1.10 / 1.13-1.18 / 0.95 us at tt / slow /
+    and a ramp capacitor of 2.22 um (from 2.3 um): Tpulse 1.05-1.10 / 1.13-1.18 / 0.92 us at tt / slow /
     fast (pg bench, schematic, with the tree itself in place of its copied branch).
 
 ## Bias tree (ip/bias.sp)
@@ -124,7 +124,12 @@ corner):
     does not mend it: W 0.15 um, L 20 um still sits at 37 mV and gives 1.5x at fast (scratch operating
     points, five units at 0.15 V against the diode). Fix: the thick-oxide NMOS (sg13_hv_nmos, same unit
     size): VGS 0.43 / 0.51 / 0.32 V and 0.977 / 0.970 / 0.984x at the three corners. Cost: the IBIAS pin
-    at 0.43 V takes 0.43 nW at tt (0.07 before), and each output needs about 0.1 V of compliance.
+    at 0.43 V takes 0.43 nW at tt (0.07 before), and each output needs about 0.1 V of compliance. The
+    tree's EN switch on the line (a core NMOS, W 0.3 um, L 0.13 um) then leaked 0.2 nA of the 1 nA at fast
+    (outputs 0.82x); a thick-oxide switch brings the tree's outputs (ISL, IB_PG, IB_SU into 0.6 / 0.15 /
+    0.8 V) to 0.239 / 4.68 / 3.93 nA at tt, 0.235 / 4.61 / 3.88 at slow, 0.244 / 4.76 / 3.98 at fast
+    (scratch operating points of ip/bias.sp; the core tree gave 0.287 / 5.68 / 7.22 at tt and 0.94 / 18.5 /
+    22.7 at fast).
 35. **The pg bench stopped at fast** ("timestep too small" on the idle valley channel's FB node at the end
     of the first peak pulse) once the ramp capacitor was 2.22 um. Cause: the bench ran at ngspice's default
     trtol (7); the whole bench runs at 1. Fix: trtol=1 in the pg bench; Tpulse at fast reads 0.95 us there
@@ -193,6 +198,16 @@ corner):
     edges in 64 periods, 91 of 156 high phases under 3 us; the first falling edge 2.3 us after the pins'
     falling crossing instead of about T/4), not the counter, which follows CLKS's rising edges as it
     should. Fix: none yet; the slicer is tuned at tt only (signoff/pending, whole-circuit rows).
+37. **94 743 time points for the 65-period whole run at tt** (whole bench, schematic, thick-oxide tree,
+    first cut's slicer), against 40 000. Where they go (read from whole.dat): 41 829 steps under 0.1 ns;
+    63 912 points within 2 us of the 86 CLKS edges (about 740 an edge), 13 098 within 2 us of the 24 gate
+    pulse edges, 30 714 elsewhere; the 100 ns step limit alone gives about 19 800. The supply currents
+    ring: the sequencer's alternates sign (beyond 5 nA) at 27 705 successive steps, the pulse generator's at
+    10 049. A try: ngspice's trapezoidal damping option xmu=0.4 (8.5-period scratch copies of that run):
+    the ringing goes (0 alternations against 3 755), the time points do not (17 875 against 17 272), and the
+    crystal loses 15 % of its energy in 8 periods (+0.22 % without it): not usable, the energy rows read
+    0.2 % an interval. So the ringing is not what costs the points; the logic edges are (about 740 points
+    each). Open: the 40 000 row waits for the new slicer and sequencer, whose edges set it.
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
