@@ -60,9 +60,8 @@ XMcap VSS VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMr2 VC FB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * ramp node D: precharged to VDD while FIRE is low; MIM ramp capacitor 2.22 um x 2.22 um (7.7 fF; with
 * Ma's gate and the wiring about 8.5 fF). With the thick-oxide bias tree the sink gives 4.6-4.8 nA at
-* every corner: Tpulse 1.05-1.10 / 1.13-1.18 / 0.92 us at tt / slow / fast (pg bench, schematic); 2.3 um x 2.3 um gave Tpulse 1.12-1.17 us at tt, 1.20-1.25 us at slow (cap +10 %, 1.08 V)
-* and 0.89-0.94 us at fast (pg bench, schematic): the spread is the PG's own (VDD - VR and the capacitor
-* corner), so the side is set to put slow and fast equally inside 0.8-1.2 us
+* every corner, and Tpulse reads 1.05-1.10 / 1.13-1.18 / 0.92 us at tt / slow / fast (pg bench,
+* schematic). The spread is the PG's own (VDD - VR, the capacitor corner): 2.3 um put slow at 1.20-1.25 us
 XMpre D FIRE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCD D VSS cap_cmim w=2.22u l=2.22u
 * steering pair on the tail T (L 0.5 um: VGS at 2.5 nA 0.1-0.15 V below the cascode's, so the cascode
