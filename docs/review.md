@@ -31,3 +31,26 @@ signoff/nagtick.toml` as `make test` calls it.
 | 1 | Four flip-flops can't hold a hand-over count; SU clears about 8 clocks after the slicer's first edges, at far too small an amplitude | still open and listed: the sequencer clears SU on the first frame wrap; the rule (hand-over only above about 125 mV at VDDL 0.15 V, from an amplitude detector or a counter powered only while SU is high) is in the RTL's header; the start-up record that would fail an early hand-over is not built |
 | 2 | After a 100 mV start the slicer's AC-coupled baseline drifts until the peak pulse is late or lost | held; partly fixed: the slicer takes both pins (the common mode is rejected), and its ramp direction turns only after the edge it heads for (docs/design-notes.md, notes 5 and 6), so the 64-period whole run at tt keeps every pulse pair; but its pulse centres drift late as the case says: the peak pulse from 0.84 us at the first pair to 2.60 us at the eighth, the valley pulses up to 2.57 us (CI run of the whole bench, schematic), over the 2.5 us of the injection-centre row (project row `whole_centre_drift`, open and listed); the corner run from the least hand-over amplitude with the coupling preset to its frame average is not built (signoff/pending `baseline_run`), and slow and fast are open |
 | 3 | FIRE_P decoded from a ripple count and the CLKS level spikes on wrong clock edges | fixed: FIRE_P is a latch (transparent while CLKS is low, holding "state 7 and injection mode") AND CLKS; `seqtr` prints the highest FIRE level outside its pulses (about 2 mV at every corner) |
+
+## Review of the first cut
+
+| # | finding | test or run | status |
+|---|---|---|---|
+| 13 | Crowbar from slow nodes: power 3.9x the limit | `whole` prints each block's VDD share through a metered copy of the top's wiring (bench/nagtick_metered.sp; a test checks it against ip/nagtick.sp); row `power` at tt | measured, open: see the README's power table for the last run's split; the slicer in the specification's structure is the open part (signoff/pending `slicer_structure`) |
+| 14 | The logic sits at its floor | `seqtr` prints the sequencer's power at tt with the output loads (7.2 nW target); the whole run's sequencer share | measured, open: see signoff/pending `seq_floor` |
+| 15 | Slow: the clock stops after the first pair | `whole` at slow (rows `whole_*` at every corner); `inject` at slow | open: the slicer is not yet centred over the corners (signoff/pending) |
+| 16 | Fast: extra clock edges | `whole` at fast | open (signoff/pending) |
+| 17 | Pulse centres drift from the 100 mV start | `whole` prints every pulse's centre (project row `whole_centre_drift`) | measured, open (signoff/pending) |
+| 18 | Trapezoidal ringing and run time | `whole` prints its time points (project row `whole_time_points`, 40 000); docs/design-notes.md, note 37 (where the points go; a damping option tried and rejected) | measured, open (signoff/pending) |
+| 19 | Mismatch samples without an operating point | `inject` with ten samples a corner (row `injection_centre_mismatch`) | not yet: the samples run with the extracted core, which is not drawn (signoff/pending) |
+| 20 | The bootstrapped PG is not built | `pg` prints Tpulse, the highest gate voltage (row `pg_gate_voltage`, 1.65 V) and the pins' leakage with the driver off at fast (row `pg_pin_leakage`, 20 pA) | measured; the bootstrap stays listed with its measured reason (signoff/pending `pg_bootstrap`) |
+
+## Review of the plan for the second and third pieces of work
+
+| # | finding | test or run | status |
+|---|---|---|---|
+| 21 | No fixed coupling resistor serves both fast and slow | the slicer's own bench (`slicer`) prints the coupling corner and the coupled gates' offset; `jitter` at every corner | open: the replica-set coupling comes with the slicer in the specification's structure (signoff/pending `slicer_structure`) |
+| 22 | A hand-over counter breaks the power row | the sequencer clears SU on the start-up block's amplitude detector (port AMP); `seqtr` drives AMP | open: the detector and the AMP input are not yet in the top (signoff/pending `startup_detector`, `handover_count`) |
+| 23 | No start-up amplitude window | `startup` prints the settled amplitude against the detector's threshold at every corner | open (signoff/pending `startup_detector`, `handover`) |
+| 24 | The start-up common mode moves the pulses after hand-over | `startup` prints the pins' common mode against VDDL/2 at every corner | measured: the first cut's common-mode figures are in the first review's line 1; the 3 mV bar is open |
+| 25 | A delay of 0.5 VDD C/I overruns its budget at the crossings | the crossings runs (`make crossings`) | not yet built (signoff/pending `crossings`) |
