@@ -15,7 +15,7 @@
 * Ports
 *   IBIAS  1 nA sunk into the diode unit (0.43 V at typical, 0.32-0.51 V over the corners: the pin costs
 *          V*I of about 0.43 nW at typical)
-*   ISL    slicer reference: 0.25 nA sunk from the slicer's P-side diode stack (4 units in series)
+*   ISL    slicer reference: 2/7 nA sunk from the slicer's P-side diode stack (2 stacks of 7 in series)
 *   IB_PG  pulse-generator ramp sink: 5 nA (5 units in parallel); conducts only while the PG connects a
 *          ramp node to it, so it costs nothing between pulses
 *   IB_SU  start-up bias sink: 4 nA (4 units in parallel); conducts only while the start-up block's
@@ -32,11 +32,24 @@ XMI2 ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 XMEN IBIAS ENB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * input diode: one unit; IBIAS feeds its drain, its gate and drain are the line IBIAS
 XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ISL: four units in series = 1/4 of IBIAS (0.25 nA), the slicer's whole reference
+* ISL: two stacks of seven units in series, in parallel = 2/7 of IBIAS (0.286 nA), the slicer's whole
+* reference. The slicer is tuned at tt to the 0.287 nA that the core-device tree gave there (four units in
+* series at its 1.14x); with this tree four units gave 0.239 nA and the whole bench at tt lost its clock
+* after the second frame, with the slicer's ramp capacitor scaled by 0.83 too (whole bench, schematic)
 XMS1 ISL IBIAS s1 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2 s1 IBIAS s2 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 s2 IBIAS s3 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS4 s3 IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS4 s3 IBIAS s4 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS5 s4 IBIAS s5 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS6 s5 IBIAS s6 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS7 s6 IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT1 ISL IBIAS t1 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT2 t1 IBIAS t2 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT3 t2 IBIAS t3 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT4 t3 IBIAS t4 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT5 t4 IBIAS t5 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT6 t5 IBIAS t6 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT7 t6 IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * IB_PG: five units in parallel = 5 nA, sets Tpulse with the PG's ramp capacitance
 XMG1 IB_PG IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMG2 IB_PG IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
