@@ -58,12 +58,11 @@ XMr VR FB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u
 XC3 FD VC cap_cmim w=1.14u l=1.14u
 XMcap VSS VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr2 VC FB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* ramp node D: precharged to VDD while FIRE is low; MIM ramp capacitor 2.22 um x 2.22 um (7.7 fF; with
-* Ma's gate and the wiring about 8.5 fF). With the thick-oxide bias tree the sink gives 4.6-4.8 nA at
-* every corner, and Tpulse reads 1.05-1.10 / 1.13-1.18 / 0.92 us at tt / slow / fast (pg bench,
-* schematic). The spread is the PG's own (VDD - VR, the capacitor corner): 2.3 um put slow at 1.20-1.25 us
+* ramp node D: precharged to VDD while FIRE is low; MIM ramp capacitor 2.3 um x 2.3 um (8.3 fF; with
+* Ma's gate and the wiring about 9 fF): Tpulse 0.87-0.91 us at tt (the sink gives 6-7 nA there with
+* IB_PG at 0.17 V and the line kicked) and 1.13-1.17 us at slow (5 nA, cap +10 %)
 XMpre D FIRE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCD D VSS cap_cmim w=2.22u l=2.22u
+XCD D VSS cap_cmim w=2.3u l=2.3u
 * steering pair on the tail T (L 0.5 um: VGS at 2.5 nA 0.1-0.15 V below the cascode's, so the cascode
 * stays saturated when the tail sits at VR - VGS)
 XMa DA D T VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
