@@ -112,9 +112,9 @@ corner):
 29. **Tpulse 0.28 us at fast** (open, signoff/pending `pg_tpulse_min`). Cause: the bias tree's diode unit
     sits at about 10 mV of VGS at ff, 70 C, so every mirror output is in triode and the five-unit IB_PG sink
     gives 15-23 nA (a DC sweep of the bench's copy of that branch). Fix: none yet in the pulse generator,
-    which times 5 nA as at tt; the bias tree needs a diode that stays saturated at fast. Mended by note 34
-    and a ramp capacitor of 2.22 um (from 2.3 um): Tpulse 1.05-1.10 / 1.13-1.18 / 0.92 us at tt / slow /
-    fast (pg bench, schematic, with the tree itself in place of its copied branch).
+    which times 5 nA as at tt; the bias tree needs a diode that stays saturated at fast. The thick-oxide
+    tree of note 34 mends it (with a ramp capacitor of 2.22 um: Tpulse 1.05-1.10 / 1.13-1.18 / 0.92 us at
+    tt / slow / fast, pg bench, schematic), but it is not adopted (note 34), so the row stays open.
 
 ## Bias tree (ip/bias.sp)
 
@@ -122,14 +122,20 @@ corner):
     VGS; the core NMOS unit (W 1 um, L 2 um) carries 1 nA at VGS 69 / 147 / 11 mV at tt / slow / fast, so
     at ff, 70 C it sits in triode while its outputs, at VDS 0.15 V, are saturated. A narrower, longer unit
     does not mend it: W 0.15 um, L 20 um still sits at 37 mV and gives 1.5x at fast (scratch operating
-    points, five units at 0.15 V against the diode). Fix: the thick-oxide NMOS (sg13_hv_nmos, same unit
+    points, five units at 0.15 V against the diode). Tried: the thick-oxide NMOS (sg13_hv_nmos, same unit
     size): VGS 0.43 / 0.51 / 0.32 V and 0.977 / 0.970 / 0.984x at the three corners. Cost: the IBIAS pin
     at 0.43 V takes 0.43 nW at tt (0.07 before), and each output needs about 0.1 V of compliance. The
     tree's EN switch on the line (a core NMOS, W 0.3 um, L 0.13 um) then leaked 0.2 nA of the 1 nA at fast
     (outputs 0.82x); a thick-oxide switch brings the tree's outputs (ISL, IB_PG, IB_SU into 0.6 / 0.15 /
     0.8 V) to 0.239 / 4.68 / 3.93 nA at tt, 0.235 / 4.61 / 3.88 at slow, 0.244 / 4.76 / 3.98 at fast
     (scratch operating points of ip/bias.sp; the core tree gave 0.287 / 5.68 / 7.22 at tt and 0.94 / 18.5 /
-    22.7 at fast).
+    22.7 at fast). Not adopted: with it the first cut's slicer lost its clock at tt in the whole bench
+    (whole bench at tt, schematic, three runs: 25 clock slips with ISL at 0.239 nA; 34 with the slicer's
+    ramp capacitor scaled by 0.83 as well; 47 with ISL from two stacks of seven units, 0.273 nA, against
+    the 0.287 nA the slicer was tuned to). On its own bench at tt with 0.273 nA the same slicer kept every
+    edge at the settled amplitude (edge errors -0.90 / -0.66 us, 16.6 nW for the core) but gave 4 extra
+    edges from the 100 mV start (edge errors to -7.6 us): the first cut has no margin for its bias. The
+    core-device tree stays until the slicer is replaced; the pulse generator keeps its 2.3 um capacitor.
 35. **The pg bench stopped at fast** ("timestep too small" on the idle valley channel's FB node at the end
     of the first peak pulse) once the ramp capacitor was 2.22 um. Cause: the bench ran at ngspice's default
     trtol (7); the whole bench runs at 1. Fix: trtol=1 in the pg bench; Tpulse at fast reads 0.95 us there
@@ -253,3 +259,40 @@ corner):
     look). Symptom: AMP never rose, SU never cleared. Cause: two `always @(posedge clks)` blocks, one
     counting and one testing the count, run in either order. Fix: an `initial` block with `wait` on the
     count.
+38. **A second integrating slicer missed every figure** (its own bench, bench/slicer.sp, schematic; not
+    adopted). Structure: XA and XB coupled (150 fF each) into an NMOS pair with a 0.25 nA tail, one side
+    pulling VR down through a cascode and the other mirrored to push it up (equal currents by construction,
+    the pins' common mode rejected); a comparator against VRF, a tanh follower of VR's mean; a centring loop;
+    a coupling element of 30 series minimum devices biased by a replica; a start timer after EN. Figures at
+    tt: 38 of about 48 edges lost, edge errors -4.27 / +3.96 us, CLKS edge 8.0 ns, 15.2 nW, coupling
+    corner 10.2 Hz, gate offset 47.6 mV; at fast no CLKS edge at all (28 nW, corner 1 370 Hz); slow did not
+    run (its first operating point, EN low, stopped with "timestep too small" on the bias tree's EN
+    inverter node). VR crossed VRF within about 0.6 us of XA's extrema, so the integration holds; what
+    failed is the comparator, which has 0.29 nA to swing with and doesn't finish its swing in most half
+    periods, and the centring loop, which rings (VR's mid-level wanders about 0.07 V for 300-400 us after
+    each pair). Found on the way: a bias line with a 0.25 nA pull-up kicked +-0.1 V by the coupled gates
+    (buffer it); about 250 fF of gates on a nA line settles in more than 300 us after EN; long core NMOS
+    (L >= 0.5 um) conduct about 0.14 nA/um at VGS = 0 at tt, so a mirror whose input goes to zero still
+    sinks tens of pA (L 0.13 um where a current must go to zero); a W 0.15 um, L 10 um NMOS gives 82 pA
+    at 36 mV where W/L scaling says 4 pA (size small tails from a DC run); the pair's drains 0.85 V apart
+    unbalance the ramp currents by DIBL (cascode both sides).
+39. **A sequencer that held FIRE_V high through the peak cut the peak pulse to 0.04 us** (a scratch copy of
+    the pg bench with FIRE_V high a whole period; 0.87 us otherwise). Cause: the pulse generator's two
+    channels share one sink, and the valley channel holds it while FIRE_V is high. Fix: the reworked
+    sequencer (not adopted, signoff/pending `seq_floor`) counts on rising CLKS edges, so FIRE_V falls before
+    FIRE_P rises. On the way: seqtr stopped at slow and fast ('timestep too small' on bit 0's complement)
+    until it took the whole bench's options (chgtol, itl4, abstol); an .ic on SU must name the parent's
+    net (v(xdut.SU)), as SU is a port; yosys named bit 2's flop after the CLK4K port it drives (renamed in
+    flow/synth.tcl on that branch).
+40. **The start-up detector's figures** (startup_amp bench, schematic, not adopted; signoff/pending
+    `startup_detector`). The Pierce settled at 0.66 VDDL at fast: one diode pair from D to GP conducted
+    at the swing's peaks and loaded GP; two pairs in series let it grow to 0.97 VDDL and more. The
+    detector's output never rose at fast: its long NMOS mirror diode sat at 22 mV (below 4 UT) at ff,
+    70 C; minimum-length mirror devices mend it. A false AMP as SU rose at fast: the long set device leaked
+    while the bias started; a minimum-length set device and a capacitor to VDD on AMPB mend it. The
+    threshold taps followed XA by +-13 mV through the input gates' capacitance; 150 fF on each tap holds
+    them. At slow the divider's elements carried only fA and the operating point failed (W 4 um, L 0.5 um).
+    With ideal sources on the pins the threshold is 0.78 / 0.77 VDDL at tt / fast; with the crystal at fast
+    0.856, as the pins' mean levels sit 17 mV apart in the differential. Still open: at tt the run stops at
+    the SU edge, at slow its operating point fails, and the common mode is 3.3-6.2 mV off VDDL/2.
+
