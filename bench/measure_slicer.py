@@ -22,32 +22,17 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure_whole import MeasureError, read_table  # noqa: E402
+
 T = 1.0 / 32768
 
 
-class MeasureError(Exception):
-    pass
-
-
-def read(path, names):
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as f:
-        head = f.readline().lower().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise MeasureError(f"{path}: unreadable ({e})")
-    if data.shape[0] == 0 or data.shape[1] != len(head):
-        raise MeasureError(f"{path}: no data")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite values")
-    out = {}
-    for n in names:
-        if n not in head:
-            raise MeasureError(f"{path}: no vector {n}")
-        out[n] = data[:, head.index(n)]
-    return out
+def read(path, names, scale="time"):
+    """The named columns of an ngspice table (bench/measure_whole.py's reader: one row at least; scale None
+    for an operating point's table, whose first column is whatever vector ngspice lists first)."""
+    d = read_table(path, None, names, 1, scale)
+    return {n: d[n] for n in names}
 
 
 def crossings(t, v, level, direction):
@@ -158,9 +143,9 @@ def corner(f, h):
 
 
 def coupling(folder):
-    op = read(os.path.join(folder, "op.dat"), ["v(xc.xsl.g1)", "v(xc.xsl.g2)", "v(xc.xsl.bn2)"])
+    op = read(os.path.join(folder, "op.dat"), ["v(xc.xsl.g1)", "v(xc.xsl.g2)", "v(xc.xsl.bn2)"], None)
     ga, gb, g0 = op["v(xc.xsl.g1)"][0], op["v(xc.xsl.g2)"][0], op["v(xc.xsl.bn2)"][0]
-    ac = read(os.path.join(folder, "ac.dat"), ["frequency", "ha", "hb"])
+    ac = read(os.path.join(folder, "ac.dat"), ["frequency", "ha", "hb"], "frequency")
     f = ac["frequency"]
     return {
         "gate_offset_mv": max(abs(ga - g0), abs(gb - g0)) * 1e3,

@@ -55,13 +55,14 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, header=None, required=(), min_rows=100):
+def read_table(path, header=None, required=(), min_rows=100, scale="time"):
     """Every column of an ngspice wrdata table (wr_singlescale, wr_vecnames): {name: samples}.
 
     Column names are the header's, lower case, renamed through the map header where it has them. The table
     must hold the required columns, parse as numbers throughout, have a value in every column of every
-    line, at least min_rows lines, finite samples and a time that never runs backwards (a repeated sample,
-    at an equal time, is kept). Anything else raises MeasureError.
+    line, at least min_rows lines, finite samples, and its first column named scale ("time", or "frequency"
+    for an AC table; None for an operating point's table, whose first column is any vector) never running
+    backwards (a repeated sample, at an equal time, is kept). Anything else raises MeasureError.
     """
     header = header or {}
     if not os.path.isfile(path):
@@ -70,8 +71,8 @@ def read_table(path, header=None, required=(), min_rows=100):
         first = f.readline().split()
     names = [header.get(h.lower(), h.lower()) for h in first]
     missing = [c for c in required if c not in names]
-    if not names or names[0] != "time" or missing:
-        raise MeasureError(f"{path}: missing columns {missing or ['time']} (header {first})")
+    if not names or (scale is not None and names[0] != scale) or missing:
+        raise MeasureError(f"{path}: missing columns {missing or [scale]} (header {first})")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as e:
@@ -81,8 +82,8 @@ def read_table(path, header=None, required=(), min_rows=100):
                            f"columns and at least {min_rows} rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite samples")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if scale is not None and np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {n: data[:, i] for i, n in enumerate(names)}
 
 

@@ -122,7 +122,7 @@ def test_coupling_corner_and_offset(tmp_path):
         fh.write("frequency ha hb\n")
         np.savetxt(fh, np.column_stack([f, ha, hb]))
     with open(tmp_path / "op.dat", "w") as fh:
-        fh.write("time v(xc.xsl.g1) v(xc.xsl.g2) v(xc.xsl.bn2)\n0 0.183 0.176 0.180\n")
+        fh.write("xc.xbias.enb v(xc.xsl.g1) v(xc.xsl.g2) v(xc.xsl.bn2)\n0 0.183 0.176 0.180\n")
     c = ms.coupling(str(tmp_path))
     assert c["corner_hz"] == pytest.approx(7.0, rel=0.03)
     assert c["gate_offset_mv"] == pytest.approx(4.0, rel=1e-3)
