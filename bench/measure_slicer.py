@@ -24,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure_whole import MeasureError, read_table  # noqa: E402
+from measure_whole import crossings as whole_crossings  # noqa: E402
 
 T = 1.0 / 32768
 
@@ -36,13 +37,8 @@ def read(path, names, scale="time"):
 
 
 def crossings(t, v, level, direction):
-    """Times where v crosses level, rising (direction +1) or falling (-1), by linear interpolation."""
-    a, b = v[:-1] - level, v[1:] - level
-    if direction > 0:
-        i = np.nonzero((a < 0) & (b >= 0))[0]
-    else:
-        i = np.nonzero((a > 0) & (b <= 0))[0]
-    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
+    """Times where v crosses level, rising (direction +1) or falling (-1): bench/measure_whole.py's crossings."""
+    return whole_crossings(t, v, level, direction > 0)
 
 
 def edge_times_10_90(t, v, vdd):
@@ -65,11 +61,11 @@ def edge_times_10_90(t, v, vdd):
     return worst
 
 
-def judge(extrema, edges, t_from, t_to):
-    """Errors of the edges against the extrema; lost and extra counts.
+def judge(extrema, edges):
+    """Errors of the edges against the extrema; lost and extra counts, and which edges fell in a window.
 
-    extrema: times of the extrema that own a +-T/4 window; edges: edge times. Edges before t_from count as
-    extra unless they fall in [t_skip0, t_from) (set by the caller through t_from's meaning); see run()."""
+    extrema: times of the extrema that own a +-T/4 window; edges: edge times. Edges outside every window
+    are judged by the caller (run())."""
     errs, lost, extra = [], 0, 0
     used = np.zeros(len(edges), bool)
     for x in extrema:
@@ -102,7 +98,7 @@ def run(path):
     lost = extra = 0
     for name, ext, direction in (("rise", peaks, 1), ("fall", valleys, -1)):
         edges = crossings(t, clks, 0.5 * vddv, direction)
-        errs, lo, ex, used = judge(ext, edges, ts + T, tend)
+        errs, lo, ex, used = judge(ext, edges)
         # edges outside every window: extra, except in the first period after t_s and after the last window
         free = edges[~used]
         free = free[(free < ts) | ((free >= ts + T) & (free <= ext[-1] + T / 4))]
