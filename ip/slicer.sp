@@ -9,7 +9,9 @@
 * it passes the low detector's threshold and CLKS rises (near XA's peak); XA's falling crossing sends VR
 * up through the high detector's threshold and CLKS falls (near XA's valley). The two detectors (split
 * thresholds, about 0.15 V and VDD - 0.2 V) feed a C-element with a starved keeper, which regenerates;
-* three inverters give CLKS. With EN low both detector outputs are held high, so CLKS is low.
+* three inverters give CLKS. With EN low the bias stops, and switches hold every node that the bias
+* tree no longer holds at a rail: VR high, B and Y low, VC high, so that X is high and CLKS low, and no
+* gate sits mid-rail (no crowbar: the circuit's idle current is leakage).
 *
 * Ports
 *   XA, XB  crystal pins (AC-coupled only: no DC path into the pins)
@@ -83,14 +85,10 @@ XMC VR VSS cap_cmim w=1.9u l=1.9u
 XDNl A1 BP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDNp A VR A1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDNn A VR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* EN low: A held high (with B, below, the C-element then pulls X low)
-XDNe A EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * high detector: the mirror image; B is high only while VR is below about VDD - 0.2 V
 XDPp B VR VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDPn B VR B1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDPl B1 BN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* EN low: B held high
-XDPe B EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * C-element on A and B: X falls when both are high (VR low), rises when both are low (VR high)
 XCp1 X1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCp2 X B X1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -113,6 +111,20 @@ XS6n Z Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u 
 * S8: W -> CLKS, sized for edges under 2.5 ns into the sequencer's clock and gate inputs
 XS8p CLKS Z VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
 XS8n CLKS Z VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* EN low, the off state. A local EN inverter (minimum devices: pA of leakage, no current while EN sits at
+* a rail) gives ENB for the NMOS switches.
+XEi1 ENB EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEi2 ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* VR to VDD: both detectors' inputs high, so A is low through XDNn and the PMOS input XDPp is off.
+* L 1 um: off (VGS 0) with EN high, it leaks fA into the ramp node against its nA ramp currents.
+XEr VR EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=2.3u pd=2.3u
+* B to VSS: its current source XDPl is off with the bias; with A and B low the C-element holds X high
+XEb B ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Y to VSS: S5 is starved from the bias and can't hold it; Y low gives Z high and CLKS low
+XEy Y ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* VC to VDD: the pair's tail is off; with Z high the ramp-direction C-element then drives DIRB low and
+* DIR high, both at rails (MN on, its source device off). L 1 um, as XEr: VC is the pair's nA output.
+XEc VC EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=2.3u pd=2.3u
 * --- estimated wire loads (schematic only; removed once the core is drawn) ---
 CW1 VR VSS 0.5f
 CW2 G1 VSS 0.3f
