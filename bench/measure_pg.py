@@ -37,7 +37,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure_whole import MeasureError, mean_over, read_table  # noqa: E402
+from measure_whole import MeasureError, crossings, mean_over, read_table  # noqa: E402
 
 COLUMNS = ["v(fire_v)", "v(fire_p)", "v(gv)", "v(gp)", "v(xa)", "v(xb)", "v(line)", "v(ib_pg)",
            "ipg", "iddl", "ixa", "ixb", "v(vdd)", "v(vddl)"]
@@ -91,13 +91,6 @@ def vgate_max(d):
         for o in others:
             worst = max(worst, float(np.max(np.abs(node(d, gate) - node(d, o)))))
     return worst
-
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level upward (rising) or downward, interpolated linearly."""
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
 
 
 def pulses_after(t, fire, g, half):

@@ -23,7 +23,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure_whole import MeasureError, read_table  # noqa: E402
+from measure_whole import MeasureError, mean_over, read_table  # noqa: E402
 from measure_whole import crossings as whole_crossings  # noqa: E402
 
 T = 1.0 / 32768
@@ -119,8 +119,7 @@ def run(path):
     t0 = tend - 24 * T
     if t0 < t[0]:
         raise MeasureError(f"{path}: shorter than three frames")
-    m = t >= t0
-    figs["power_nw"] = vddv * np.sum(0.5 * (imc[m][1:] + imc[m][:-1]) * np.diff(t[m])) / (t[m][-1] - t[m][0]) * 1e9
+    figs["power_nw"] = vddv * mean_over(t, imc, t0, t[-1]) * 1e9
     return figs
 
 
