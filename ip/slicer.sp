@@ -10,8 +10,8 @@
 * up through the high detector's threshold and CLKS falls (near XA's valley). The two detectors (split
 * thresholds, about 0.15 V and VDD - 0.2 V) feed a C-element with a starved keeper, which regenerates;
 * three inverters give CLKS. With EN low the bias stops, and switches hold every node that the bias
-* tree no longer holds at a rail: VR high, B and Y low, VC high, so that X is high and CLKS low, and no
-* gate sits mid-rail (no crowbar: the circuit's idle current is leakage).
+* tree no longer holds at a rail: VR high, B, Y and DIRB low, so that X is high and CLKS low, and no gate
+* that can pass current sits mid-rail (no crowbar: the circuit's idle current is leakage).
 *
 * Ports
 *   XA, XB  crystal pins (AC-coupled only: no DC path into the pins)
@@ -116,15 +116,19 @@ XS8n CLKS Z VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XEi1 ENB EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XEi2 ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * VR to VDD: both detectors' inputs high, so A is low through XDNn and the PMOS input XDPp is off.
-* L 1 um: off (VGS 0) with EN high, it leaks fA into the ramp node against its nA ramp currents.
-XEr VR EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=2.3u pd=2.3u
+* Thick-oxide (W 0.3 um, L 1 um): off (VGS 0) with EN high, its leakage into the ramp node stays far
+* below the nA ramp currents; with EN low its VSG of 1.08-1.32 V turns it on well beyond them.
+XEr VR EN VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * B to VSS: its current source XDPl is off with the bias; with A and B low the C-element holds X high
 XEb B ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Y to VSS: S5 is starved from the bias and can't hold it; Y low gives Z high and CLKS low
 XEy Y ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* VC to VDD: the pair's tail is off; with Z high the ramp-direction C-element then drives DIRB low and
-* DIR high, both at rails (MN on, its source device off). L 1 um, as XEr: VC is the pair's nA output.
-XEc VC EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=2.3u pd=2.3u
+* DIRB to VSS: DIR high (MN on, its source device off), the C-element's pull-up stack off (Z high). VC,
+* the pair's output, floats with the tail off, but both gates it drives sit in stacks that can't conduct.
+* A switch that held VC high instead left VC near 0.94 V after EN rose, where the C-element turns with Z:
+* with the pins at rest CLKS ran free with a period of about 0.32 T (slicer bench at tt, schematic;
+* docs/design-notes.md, note 36).
+XEd DIRB ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * --- estimated wire loads (schematic only; removed once the core is drawn) ---
 CW1 VR VSS 0.5f
 CW2 G1 VSS 0.3f

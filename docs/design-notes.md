@@ -238,9 +238,15 @@ corner):
     at 0 it takes 316 nW against 32 nW at 1 nA. Cause: EN low pulls both detector outputs A and B high
     through PMOS switches, while the low detector's NMOS (gate VR, at VDD) is on: a path from VDD to VSS
     through two minimum devices; and A, B high is the C-element's "VR low" state, so CLKS goes high, not
-    low as the slicer's header said. Fix: the slicer's off state must cut its detectors' paths and hold
-    CLKS low; the enable bench is where it shows (its runs c and d, IBIAS at 0 and 2 nA, ran past EN's
-    fall in that run: their EN is now held high throughout).
+    low as the slicer's header said. Fix: the detectors' EN pull-ups are gone; with EN low, switches hold
+    every slicer node that the stopped bias leaves floating at the rail of the "VR high" state: VR and
+    VC high (PMOS, L 1 um, so their off leakage into the nA nodes is fA with EN high), B and Y low (NMOS
+    on a local EN inverter): X high, CLKS low, no gate mid-rail. Enable bench at tt after the fix
+    (schematic): outputs low 0.7 ns after EN falls, every output within 0.006 % of VDD of a rail, 9.7 nW
+    with EN low mid-frame against 9.3 nW with EN low from the start, SU and the clock back after EN rises
+    (3 CLK32K edges), IBIAS at 0 / 2 nA 0.44 / 0.90x the power at 1 nA, CLKS never between 10 and 90 %
+    for more than 0.22 ns. (Runs c and d, IBIAS at 0 and 2 nA, had run past EN's fall in the first run:
+    their EN is now held high throughout.)
 
 ## Blocks built but not adopted (kept on the branch blocks-in-progress)
 
