@@ -6,7 +6,7 @@ v(xdut.fire_p), v(xdut.gv), v(xdut.gp), v(xdut.su) and pin, the power into the V
 T is the crystal period (1/32768 s); edges are crossings of VDD/2.
 
 Run a (EN falls mid-frame, rises two periods later), run b (EN low from the start: idle):
-  off_us          longest time from EN's fall until each of CLK32K, CLK4K, CLKS, FIRE_V, FIRE_P, GV, GP
+  off_ns          longest time from EN's fall until each of CLK32K, CLK4K, CLKS, FIRE_V, FIRE_P, GV, GP
                   is last above VDD/2 before EN rises (0 if none is high after the fall; the whole low
                   span if one is still high when EN rises)
   off_rail_pct    over the window from one period after EN's fall to its rise: the largest distance of any
@@ -85,7 +85,7 @@ def measure(runs, vdd):
         high = (a[s] > half) & (t >= tf) & (t <= tr)
         if np.any(high):
             last = max(last, t[high][-1] - tf)
-    fig["off_us"] = last * 1e6
+    fig["off_ns"] = last * 1e9
     w = (t >= tf + T) & (t <= tr)
     if np.sum(w) < 2:
         raise MeasureError("run a: no samples a period after EN's fall")

@@ -83,7 +83,7 @@ def figures(folder):
 def test_known_answers(tmp_path):
     f = figures(make(tmp_path, a={"p_off": 2.2e-9}, b={"p_off": 2.0e-9}, c={"p_run": 2.5e-9},
                      d={"p_run": 8e-9}))
-    assert f["off_us"] == pytest.approx(0.2, abs=0.01)
+    assert f["off_ns"] == pytest.approx(200, abs=10)
     assert f["off_rail_pct"] == pytest.approx(0.0, abs=0.01)
     assert f["off_power_nw"] == pytest.approx(2.2, rel=1e-3)
     assert f["idle_power_nw"] == pytest.approx(2.0, rel=1e-3)
@@ -101,13 +101,13 @@ def test_latest_output_in_both_orders(tmp_path):
     (tmp_path / "y").mkdir()
     f = figures(make(tmp_path / "x", a={"late": {"v(CLK4K)": 1e-6, "v(xdut.gv)": 3e-6}}))
     g = figures(make(tmp_path / "y", a={"late": {"v(CLK4K)": 3e-6, "v(xdut.gv)": 1e-6}}))
-    assert f["off_us"] == pytest.approx(3.0, abs=0.01)
-    assert g["off_us"] == pytest.approx(3.0, abs=0.01)
+    assert f["off_ns"] == pytest.approx(3000, abs=10)
+    assert g["off_ns"] == pytest.approx(3000, abs=10)
 
 
 def test_stuck_output_reads_the_whole_low_span(tmp_path):
     f = figures(make(tmp_path, a={"late": {"v(xdut.fire_p)": 10 * T}}))
-    assert f["off_us"] == pytest.approx(2 * T * 1e6, abs=0.01)
+    assert f["off_ns"] == pytest.approx(2 * T * 1e9, abs=10)
 
 
 def test_mid_rail_output(tmp_path):

@@ -52,7 +52,7 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | motional energy rise, smallest of 8 intervals from 100 mV (`whole`) | >= 0 ppm | 1087 | -718 | 3438 | met at tt; open at slow and fast |
 | clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (extra CLKS edges) |
 | intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
-| steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 34.66 | | | open |
+| steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 34.97 | | | open |
 | start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |
 | start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner |
 | injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
@@ -63,15 +63,16 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | slowest CLKS 10-90 % edge (`whole`, project row) | <= 2.5 ns | 0.19 | 0.26 | 0.17 | met |
 | crystal alone, decay error against 2 pi/Q (`xtal`, project row) | within 1 % | -0.006 % | | | met |
 
-The power figure and the split below are from the last clean-clone CI run of this circuit (whole bench at
-tt, schematic); the other figures of the table come from an earlier CI run of the first cut, before the pulse
-generator and the driver were redrawn, and each CI run's build/signoff/nagtick/spec/table.md has the current
-ones. Power at typical beside the error budget's split (`make budget`, which reads the kit's typical Liberty
-for the sequencer): the budget expects 13.2 nW (IBIAS pin 0.5, analog blocks 2.5 as planned, driver 0.07,
-sequencer 9.0 from the Liberty, output loads 1.06, start-up off 0.05). The whole bench measures 34.66 nW:
-VDD 34.27 nW, VDDL 0.316 nW, IBIAS pin 0.069 nW; of VDD, the core (bias tree and slicer) takes 25.09 nW, the
-sequencer 8.77 nW with its output loads, the pulse generator 0.392 nW and the start-up amplifier (off)
-0.021 nW. The core's share is the first cut's comparator and ramp-direction stage (docs/design-notes.md,
+The power figure and the split below are from a `signoff sim` run of the whole bench at tt on this circuit
+(schematic, with the slicer's EN-low switches); the other figures of the table come from an earlier CI run of
+the first cut, before the pulse generator and the driver were redrawn, and each CI run's
+build/signoff/nagtick/spec/table.md has the current ones. Power at typical beside the error budget's split
+(`make budget`, which reads the kit's typical Liberty for the sequencer): the budget expects 13.2 nW (IBIAS
+pin 0.5, analog blocks 2.5 as planned, driver 0.07, sequencer 9.0 from the Liberty, output loads 1.06,
+start-up off 0.05). The whole bench measures 34.97 nW: VDD 34.58 nW, VDDL 0.326 nW, IBIAS pin 0.069 nW; of
+VDD, the core (bias tree and slicer) takes 25.40 nW, the sequencer 8.77 nW with its output loads, the pulse
+generator 0.392 nW and the start-up amplifier (off) 0.021 nW. The core's share is the first cut's comparator
+and ramp-direction stage (docs/design-notes.md,
 notes 7 and 36); signoff/pending says what was tried against it.
 
 Single-block benches (schematic, `signoff sim signoff/nagtick.toml BENCH --corner C`):
@@ -82,9 +83,13 @@ Single-block benches (schematic, `signoff sim signoff/nagtick.toml BENCH --corne
 | `pg` | highest gate voltage (<= 1.65 V) | 1.35 V | 1.25 V | 1.45 V |
 | `pg` | driver off, leakage into the worse pin with the pins swinging (<= 20 pA) | 0.32 pA | 0.30 pA | 12.3 pA |
 | `pg` | pulse generator's power over a frame with its pair | 0.396 nW | 0.260 nW | 3.74 nW |
-| `slicer` | edge errors against XA's peaks / valleys, settled amplitude | -1.69 / -1.27 us | | |
-| `slicer` | lost and extra edges, settled / from the 100 mV start | 0 / 0 | | |
-| `slicer` | core power (bias tree and slicer) | 16.2 nW | | |
+| `slicer` | edge errors against XA's peaks / valleys, settled amplitude | -1.62 / -1.18 us | | |
+| `slicer` | lost and extra edges, settled / from the 100 mV start | 0 / 0 lost, 1 / 1 extra (the single CLKS edge after EN rises with the pins at rest) | | |
+| `slicer` | core power (bias tree and slicer) | 16.1 nW | | |
+| `enable` | EN low mid-frame: last output above VDD/2 after EN's fall | 0.74 ns | 1.18 ns | 0.44 ns |
+| `enable` | EN low: power mid-frame against EN low from the start (within 10 %) | 9.74 / 9.30 nW | 1.23 / 0.23 nW (open) | 277 / 274 nW |
+| `enable` | EN high again: SU high, CLK32K edges from 2 T to 5 T (3) | 1, 3 | 1, 3 | 1, 6 (open) |
+| `enable` | IBIAS at 0 / 2 nA: power against 1 nA (<= 1 / <= 2) | 0.47 / 0.94 | 0.074 / 1.45 | 1.13 (open) / 0.94 |
 
 ## Set-up and use
 
@@ -95,7 +100,7 @@ On a fresh machine of this project's kind (the EDA tools, the IHP SG13G2 kit und
     make test    # what CI runs (.ci/run): builds from source, runs the tests, runs `signoff run` on every
                  # configuration in signoff/ and prints signoff/pending
 
-`make test` took 40 min on 8 cores in the last clean-clone CI run (the aim is 30 minutes): the whole
+`make test` took 79 min on 8 cores in the last clean-clone CI run (the aim is 30 minutes): the whole
 circuit's 65 periods at trtol=1 set it, about 140 000 time points at typical and 266 000 at fast against the
 40 000 of the run-time rule (docs/design-notes.md, notes 21 and 37).
 

@@ -213,7 +213,14 @@ corner):
     the ringing goes (0 alternations against 3 755), the time points do not (17 875 against 17 272), and the
     crystal loses 15 % of its energy in 8 periods (+0.22 % without it): not usable, the energy rows read
     0.2 % an interval. So the ringing is not what costs the points; the logic edges are (about 740 points
-    each). Open: the 40 000 row waits for the new slicer and sequencer, whose edges set it.
+    each). A closer look (scratch copies of the whole bench at tt, the first 100 us, every vector
+    saved; schematic, core-device tree): 8 051 points, 2 830 of them steps under 5 ps, all in bursts at
+    the 7 CLKS edges (200-730 steps each); with the sequencer replaced by a 5 fF load (no pulses, SU
+    low) 5 314 points and 340-410 within 2 us of each edge, the shortest steps 1.8 ps. The nodes that
+    alternate at successive short steps are the kit models' internal gate nodes (#gp) of idle minimum
+    devices, the pulse generator's and the start-up block's most: a time constant of picoseconds,
+    which the step control follows whenever an edge disturbs it. Open: the 40 000 row; neither block's
+    logic edges alone explain the bursts.
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
@@ -239,14 +246,33 @@ corner):
     through PMOS switches, while the low detector's NMOS (gate VR, at VDD) is on: a path from VDD to VSS
     through two minimum devices; and A, B high is the C-element's "VR low" state, so CLKS goes high, not
     low as the slicer's header said. Fix: the detectors' EN pull-ups are gone; with EN low, switches hold
-    every slicer node that the stopped bias leaves floating at the rail of the "VR high" state: VR and
-    VC high (PMOS, L 1 um, so their off leakage into the nA nodes is fA with EN high), B and Y low (NMOS
-    on a local EN inverter): X high, CLKS low, no gate mid-rail. Enable bench at tt after the fix
-    (schematic): outputs low 0.7 ns after EN falls, every output within 0.006 % of VDD of a rail, 9.7 nW
-    with EN low mid-frame against 9.3 nW with EN low from the start, SU and the clock back after EN rises
-    (3 CLK32K edges), IBIAS at 0 / 2 nA 0.44 / 0.90x the power at 1 nA, CLKS never between 10 and 90 %
-    for more than 0.22 ns. (Runs c and d, IBIAS at 0 and 2 nA, had run past EN's fall in the first run:
-    their EN is now held high throughout.)
+    the slicer nodes that the stopped bias leaves floating at the rails of the "VR high" state: VR high
+    (a thick-oxide PMOS, so that its off leakage into the nA ramp node is negligible with EN high), B,
+    Y and DIRB low (NMOS on a local EN inverter): X high, CLKS low, DIR high. VC, the comparator's
+    output, floats, but the two gates it drives sit in stacks that can't conduct. A first fix held VC
+    high instead of DIRB low; after EN rose VC settled near 0.94 V (about 1.03 V without the switch),
+    where the ramp-direction C-element follows Z, and with the pins at rest CLKS ran free with a period
+    of about 0.32 T: 53 extra edges on the slicer bench at tt (scratch runs of its first 5 periods:
+    11 CLKS edges with the VC switch, 1 without it and 1 with the DIRB switch). Enable bench at tt with
+    the fix (schematic): outputs low 0.74 ns after EN falls, every output within 0.006 % of VDD of a
+    rail, 9.74 nW with EN low mid-frame against 9.30 nW with EN low from the start, SU and the clock back
+    after EN rises (3 CLK32K edges), IBIAS at 0 / 2 nA 0.47 / 0.94x the power at 1 nA, CLKS never
+    between 10 and 90 % for more than 0.22 ns. (Runs c and d, IBIAS at 0 and 2 nA, had run past EN's
+    fall in the first run: their EN is now held high throughout.)
+
+41. **With EN low the slicer's bias lines float and keep a nanowatt flowing for milliseconds** (enable
+    bench at slow, schematic). Symptom: 1.23 nW with EN low mid-frame against 0.23 nW with EN low from
+    the start (434 %; 4.7 % at tt, 1.0 % at fast, where leakage hides it). Cause: EN low stops the bias
+    tree's ISL sink, but the slicer's P-side line BP is only pulled up by its own diode, which carries
+    no current then: BP rises from 0.85 to 0.89 V over two periods, and the PMOS mirror XMPm keeps the
+    N-side diodes (BN 0.12 to 0.09 V) and the comparator's tail conducting (per-block meters in a
+    scratch copy of run a: the core's share 2.2 nW a period after EN falls, 0.95 nW two periods
+    later). Try: thick-oxide switches clamping BP to VDD and BN to VSS with EN low; the core's share fell
+    to 0.055 nW at once, but after EN rose BP needed more than 4.5 periods to come down from VDD to 0.86 V
+    (its 44 um2 of mirror gates charged by 0.25 nA) and CLK32K gave no edge within 5 periods. Not
+    adopted: the row enable_off_current stays open at slow; a fix cuts the bias's current paths while
+    holding BP and BN, or shrinks the lines' gate load (the 10 and 20 um starved sources of the keeper and
+    S5), with the slicer's next revision.
 
 ## Blocks built but not adopted (kept on the branch blocks-in-progress)
 

@@ -12,7 +12,7 @@ signoff/nagtick.toml` as `make test` calls it.
 | # | finding | test or run | status |
 |---|---|---|---|
 | 1 | Hand-over step blinds the slicer | The start-up block holds the pins' common mode near VDDL/2 (`startup` bench: `vcm_mv` 72.6 / 65.9 / 82.5 mV at tt / slow / fast); the transistor `handover` bench (Pierce running, SU falls, three frames) | partly: the common mode is shown; the `handover` bench is not built (signoff/pending) |
-| 2 | Slow edges into 1.2 V stdcells | `whole` prints `clks_edge_ns` (row `whole_clks_edge`, every corner) and `vdd_charge_pc`; the slicer holds CLKS low with EN low | measured in CI; the EN-low and no-bias runs are not built (signoff/pending) |
+| 2 | Slow edges into 1.2 V stdcells | `whole` prints `clks_edge_ns` (row `whole_clks_edge`, every corner) and `vdd_charge_pc`; the slicer holds CLKS low with EN low | measured in CI; the EN-low and no-bias runs are the enable bench (bench/enable.sp, rows `enable_*` at every corner): with EN low every output is low within 1.2 ns and at a rail, and IBIAS at 0 / 2 nA leaves CLKS at rails, at tt, slow and fast; the EN-low power at slow and the no-bias power at fast are open (signoff/pending) |
 | 3 | Slicer delay follows amplitude over nUT | Comparator (AC-coupled pair on XA and XB) switching a ramp at the bias-defined I_SL; the crossing runs of `inject` (hot with low VDDL, cold with high VDDL) | not yet: the crossing runs are not recorded (signoff/pending) |
 | 4 | Logic power under-budgeted | `model/budget.py` reads the Liberty; `whole` prints `power_vdd_nw`; `seqtr` prints the sequencer's power | measured: the sequencer takes 9.75 nW in `seqtr` at tt, budget.py's Liberty figure 9.0 nW; the power row is open |
 | 5 | Decap fill leaks tens of nW unseen | the flow script's leakage sum over every instance | not yet: the flow is not built (signoff/pending) |
