@@ -1,47 +1,46 @@
 * seq_tr: transistor-level sanity run of the synthesised sequencer nagtick_seq (sg13g2_stdcell cells)
 *
 * Run 1: EN low for 5 us, then high; CLKS (32.768 kHz, 2 ns edges, through 10 kohm) runs 20 periods.
-*   The first frame after EN hands over (SU falls on the first 7-to-0 wrap, at CLKS rise 8), the second
-*   frame fires FIRE_V at the falling edge after CLKS rise 15 and FIRE_P at CLKS rise 16. Expected:
-*   fire_v_edges = 1, fire_p_edges = 1, clk4k_edges = 3 (CLKS rises 4, 12, 20), su_final = 0, order_ok = 1.
+*   The count advances on falling CLKS edges. The first frame after EN hands over (SU falls on the
+*   first 7-to-0 wrap, at the falling edge 8 T), the second frame fires FIRE_V at the falling edge
+*   15 T that enters state 7 and FIRE_P at the rising edge 15.5 T. The run lasts 20.25 T so that the
+*   third CLK4K edge (falling edge 20 T) is inside it. Expected: fire_v_edges = 1, fire_p_edges = 1,
+*   clk4k_edges = 3 (4 T, 12 T, 20 T), su_final = 0, order_ok = 1.
 *   power_nw is the average VDD power over 8 whole periods (11.75 T to 19.75 T, a frame with its
 *   pulse pair, window ends away from edges), output loads included. fire_v_idle_max and
-*   fire_p_idle_max are the highest FIRE levels outside their pulses (runts under VDD/2), in V.
+*   fire_p_idle_max are the highest FIRE levels outside their pulses (runts under VDD/2), in V; a
+*   FIRE_V pulse lasts a period (frame state 7), a FIRE_P pulse half a period.
 *   Run 1 starts from the .ic state below with EN low: the reset is shown from a running state.
 * Run 2: the same .ic state (injection mode, count 6, CLKS low) and EN high from t = 0, no EN edge;
-*   3 periods. The rising CLKS edge at T/2 makes count 7, so FIRE_V rises at T and FIRE_P at 1.5 T:
+*   3 periods. The falling CLKS edge at T makes count 7, so FIRE_V rises at T and FIRE_P at 1.5 T:
 *   ic_fire_v_us near 30.5, ic_fire_p_us near 45.8, one edge each, SU low throughout, ic_ok = 1.
 *
-* Setting the sequencer's state in a whole-circuit deck: .ic on v(xdut.xseq.<instance>.<node>), as
-* below. The storage nodes, from the kit's cell netlists:
-*   flip-flops xq0_reg, xq1_reg, xq2_reg (count bits q0..q2), xsun_reg (sun = injection mode = not SU),
-*   all sg13g2_dfrbpq_1:  slave  net5 = Q, net2 = not Q (net1 = not Q drives the output stage);
+* Setting the sequencer's state in a whole-circuit deck: .ic on v(xdut.xseq.<instance>.<node>) and
+* v(xdut.xseq.<net>), as below (bench/seq_state.inc does it for the whole-circuit decks). The storage
+* nodes, from the kit's cell netlists and rtl/nagtick_seq.sv:
+*   flip-flops xq0_reg, xq1_reg, xq2_reg (count bits q0..q2), all sg13g2_dfrbpq_1:
+*                         slave  net5 = Q, net2 = not Q (net1 = not Q drives the output stage);
 *                         master net4, net6 = not net4: net4 = Q while the flop's clock is high,
 *                         net4 = D while it is low (master transparent).
-*   Clocks and data: xq0_reg CLK = CLKS, D = not q0; xq1_reg CLK = not q0, D = not q1;
-*   xq2_reg CLK = not q1, D = not q2; xsun_reg CLK = not q2, D = EN (high).
-*   latch xu_lat (sg13g2_dllrq_1): qint = Q (lat), qint_b = not Q.
-* Injection mode, count k = 4 q2 + 2 q1 + q0 (1 = {vdd}, 0 = 0); per flop "net5 net4", then lat:
-*   k CLKS  q0_reg  q1_reg  q2_reg  sun_reg  lat
-*   0  0    0 1     0 0     0 0     1 1      0
-*   1  0    1 0     0 1     0 0     1 1      0
-*   2  0    0 1     1 1     0 1     1 1      0
-*   3  0    1 0     1 0     0 1     1 1      0
-*   4  0    0 1     0 0     1 1     1 1      0
-*   5  0    1 0     0 1     1 1     1 1      0
-*   6  0    0 1     1 1     1 0     1 1      0
-*   7  0    1 0     1 0     1 0     1 1      1
-*   0  1    0 0     0 0     0 0     1 1      1
-*   1  1    1 1     0 1     0 0     1 1      0
-*   2  1    0 0     1 1     0 1     1 1      0
-*   3  1    1 1     1 0     0 1     1 1      0
-*   4  1    0 0     0 0     1 1     1 1      0
-*   5  1    1 1     0 1     1 1     1 1      0
-*   6  1    0 0     1 1     1 0     1 1      0
-*   7  1    1 1     1 0     1 0     1 1      0
-*   (count 0 with CLKS high and lat = 1 is the peak half period right after a valley pulse.)
-*   Set net2 = not net5, net6 = not net4 and qint_b = not qint too: every node of each loop is held,
-*   so the operating point can't settle in the other state. The lines below are count 6, CLKS low.
+*   Clocks and data: xq0_reg CLK = clkb = not CLKS, D = not q0; xq1_reg CLK = not q0, D = not q1;
+*   xq2_reg CLK = not q1, D = not q2.
+*   start-up flag (nets of nagtick_seq): seen4 and seen4_b (a NAND set-reset pair), sun and SU (held
+*   by the o21ai u_sun and the nand2 u_su); injection mode: seen4 = 1, seen4_b = 0, sun = 1, SU = 0.
+* Injection mode, count k = 4 q2 + 2 q1 + q0 (1 = {vdd}, 0 = 0); per flop "net5 net4":
+*   k CLKS  q0_reg  q1_reg  q2_reg
+*   0  0    0 0     0 0     0 0
+*   1  0    1 1     0 1     0 0
+*   2  0    0 0     1 1     0 1
+*   3  0    1 1     1 0     0 1
+*   4  0    0 0     0 0     1 1
+*   5  0    1 1     0 1     1 1
+*   6  0    0 0     1 1     1 0
+*   7  0    1 1     1 0     1 0
+*   With CLKS high, q0_reg's master holds not q0 instead (its clock clkb is low); the other columns
+*   are the same.
+*   Set net2 = not net5, net6 = not net4, seen4_b = not seen4 and SU = not sun too: every node of each
+*   loop is held, so the operating point can't settle in the other state. The lines below are count
+*   6, CLKS low.
 
 .param tclk = {1/32768}
 .param en0 = 0
@@ -50,13 +49,15 @@
 *   straddle the flip-flops' internal clock inverters on a 2 ns CLKS edge; the slave then loses its
 *   state and bit 0 toggles on falling edges too. trtol=1 keeps the count right (Gear too, but Gear
 *   damps the crystal in the whole circuit).
-* - rshunt=1e13 reltol=1e-4: without them this deck stops with "timestep too small" at a CLKS or EN
+* - rshunt=1e13 reltol=1e-4: without them this deck stopped with "timestep too small" at a CLKS or EN
 *   edge, with trap or Gear alike (the node that ngspice names is only the first node of the matrix).
-*   Not understood: the stops move with a 1 ohm change or a 1 ns edge change. With all three options
-*   this deck runs at every corner, and so did 5 of 6 variants of it (cells regrouped, per-cell
-*   supplies); none of trtol=1, rshunt or reltol alone did. rshunt adds 0.14 pW a node at VDD,
-*   under 0.02 nW in all; reltol=1e-4 moves power_nw by 0.6 %.
-.option trtol=1 rshunt=1e13 reltol=1e-4
+*   rshunt adds 0.14 pW a node at VDD, under 0.02 nW in all; reltol=1e-4 moved power_nw by 0.6 %.
+* - chgtol=1e-17 itl4=50 abstol=1e-14 (the whole bench's set, docs/design-notes.md notes 11 and 13):
+*   with the sequencer that counts on falling edges, the deck stopped with "timestep too small" on bit
+*   0's complement n0 at slow (2 T) and at fast (8 T) without them; chgtol=1e-17 alone or
+*   itl4=50 abstol=1e-14 alone ran past 10 minutes at slow (scratch runs, not understood); all three
+*   ran at every corner.
+.option trtol=1 rshunt=1e13 reltol=1e-4 chgtol=1e-17 itl4=50 abstol=1e-14
 
 * The sequencer sits one level down, as in the whole circuit (xdut.xseq), so the .ic lines below are
 * the whole-circuit deck's own; signoff renames a nested net of a cell instantiated at the top level
@@ -81,17 +82,21 @@ Cfp FIRE_P 0 5f
 Csu SU 0 5f
 
 * count 6, injection mode, CLKS low
-.ic v(xdut.xseq.xq0_reg.net5)=0      v(xdut.xseq.xq0_reg.net2)={vdd} v(xdut.xseq.xq0_reg.net4)={vdd} v(xdut.xseq.xq0_reg.net6)=0
+.ic v(xdut.xseq.xq0_reg.net5)=0      v(xdut.xseq.xq0_reg.net2)={vdd} v(xdut.xseq.xq0_reg.net4)=0     v(xdut.xseq.xq0_reg.net6)={vdd}
 .ic v(xdut.xseq.xq1_reg.net5)={vdd}  v(xdut.xseq.xq1_reg.net2)=0     v(xdut.xseq.xq1_reg.net4)={vdd} v(xdut.xseq.xq1_reg.net6)=0
 .ic v(xdut.xseq.xq2_reg.net5)={vdd}  v(xdut.xseq.xq2_reg.net2)=0     v(xdut.xseq.xq2_reg.net4)=0     v(xdut.xseq.xq2_reg.net6)={vdd}
-.ic v(xdut.xseq.xsun_reg.net5)={vdd} v(xdut.xseq.xsun_reg.net2)=0    v(xdut.xseq.xsun_reg.net4)={vdd} v(xdut.xseq.xsun_reg.net6)=0
-.ic v(xdut.xseq.xu_lat.qint)=0       v(xdut.xseq.xu_lat.qint_b)={vdd}
+* SU is a port of the wrapper here, so a top-level node
+.ic v(xdut.xseq.seen4)={vdd} v(xdut.xseq.seen4_b)=0 v(xdut.xseq.sun)={vdd} v(SU)=0
 
 .control
 * T = 1/32768 s; edges are crossings of VDD/2 (a glitch that crosses it counts as an edge)
 let tclk = 30.517578125e-6
 let tol = 100e-9
 let edge_max = 64
+* how long each output may stay high after its rising edge
+let plen_FIRE_V = tclk
+let plen_FIRE_P = tclk / 2
+let plen_CLK4K = 4 * tclk
 save VDD CLKS EN FIRE_V FIRE_P SU CLK4K i(Vdd)
 foreach run 1 2
   if $run = 2
@@ -99,7 +104,7 @@ foreach run 1 2
     reset
     tran 10n 91.552734375u 0 100n
   else
-    tran 10n 610.3515625u 0 100n
+    tran 10n 617.98095703125u 0 100n
   end
   let tt = time
   let npts = length(tt)
@@ -134,12 +139,14 @@ foreach run 1 2
     let n_$sig = cnt
     let t_$sig = te
     * highest level outside the pulses that the edges open (from 10 ns before a rise to 100 ns after
-    * the half period that a pulse may last): a runt that stays under VDD/2 shows here
+    * the time that a pulse may last: FIRE_V a period, FIRE_P half a period, CLK4K four periods): a
+    * runt that stays under VDD/2 shows here
+    let plen = plen_$sig
     let idle = tt ge 0
     let k = 0
     while k < cnt
       if k < edge_max
-        let idle = idle * ((tt lt te[k] - 10n) + (tt gt te[k] + tclk / 2 + 100n))
+        let idle = idle * ((tt lt te[k] - 10n) + (tt gt te[k] + plen + 100n))
       end
       let k = k + 1
     end

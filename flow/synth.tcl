@@ -36,6 +36,10 @@ yosys check -assert
 # Stable names for the storage elements (whole-circuit decks set their state by .ic on inner nodes).
 yosys rename -wire -suffix _reg t:sg13g2_dfrbpq_1
 yosys rename -wire -suffix _inv t:sg13g2_inv_1
+# bit 2's flop drives the CLK4K port, whose name rename -wire took: give it its count name back
+yosys cd nagtick_seq
+yosys rename CLK4K_reg q2_reg
+yosys cd ..
 yosys autoname
 yosys stat -liberty $lib
 

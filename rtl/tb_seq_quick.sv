@@ -50,7 +50,9 @@ module tb_seq_quick;
       clks = 1'b0;
       #(T / 2);
     end
-    // After EN: the first frame (rises 1-8) clears SU at rise 8; pulses follow rise 15, 23, 31, 39.
+    // After EN: the count advances on falling edges; the first frame wraps on the falling edge after
+    // rise 8 and clears SU there; FIRE_V follows rises 15, 23, 31, 39 (falling edges), FIRE_P rises
+    // 16, 24, 32, 40.
     if (nv != 4 || np != 4) begin
       $display("error: %0d FIRE_V and %0d FIRE_P rising edges, expected 4 each", nv, np);
       errors++;

@@ -145,12 +145,59 @@ def test_storage_elements(generated):
     cells = [c for c, _ in verilog_instances(v).values()]
     flops = [c for c in cells if re.match(r"sg13g2_s?df", c)]
     latches = [c for c in cells if re.match(r"sg13g2_dl[hl]", c)]
-    assert flops == ["sg13g2_dfrbpq_1"] * 4
-    assert len(latches) == 1
+    assert flops == ["sg13g2_dfrbpq_1"] * 3
+    assert latches == []
     names = verilog_instances(v)
-    # the .ic table in bench/seq_tr.sp names these instances
-    for inst in ("q0_reg", "q1_reg", "q2_reg", "sun_reg", "u_lat"):
+    # the .ic lines of bench/seq_tr.sp and bench/seq_state.inc name these instances
+    for inst in ("q0_reg", "q1_reg", "q2_reg", "u_seen", "u_seen_b", "u_sun", "u_su"):
         assert inst in names
+
+
+def ic_nodes(text):
+    """Nodes under xdut.xseq named by the .ic lines of a deck: [(instance or None, node)]."""
+    out = []
+    for line in text.splitlines():
+        if line.lower().startswith(".ic"):
+            for m in re.finditer(r"v\(xdut\.xseq\.([\w.]+)\)", line, re.I):
+                parts = m.group(1).split(".")
+                out.append((parts[0], parts[1]) if len(parts) == 2 else (None, parts[0]))
+    return out
+
+
+def missing_ic_nodes(ic, sp_text, kit_text):
+    """The .ic nodes that the generated netlist and the kit's cells lack."""
+    _, insts, _ = spice_subckt(sp_text)
+    nets = {n.lower() for nodes, _ in insts.values() for n in nodes}
+    cell_nodes = {}
+    for line in kit_text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            current = tok[1]
+            cell_nodes[current] = {t.lower() for t in tok[2:]}
+        elif tok and tok[0].lower().startswith("x") and cell_nodes:
+            cell_nodes[current].update(t.lower() for t in tok[1:5])
+    missing = []
+    for inst, node in ic:
+        if inst is None:
+            if node.lower() not in nets:
+                missing.append(node)
+        else:
+            key = inst.lower()
+            if key not in insts or node.lower() not in cell_nodes.get(insts[key][1], set()):
+                missing.append(f"{inst}.{node}")
+    return missing
+
+
+def test_ic_nodes_exist(generated):
+    sp, _, _ = generated
+    kit = kit_spice_path().read_text()
+    for deck in (BENCH, ROOT / "bench" / "seq_state.inc"):
+        ic = ic_nodes(deck.read_text())
+        assert len(ic) >= 15, deck
+        assert missing_ic_nodes(ic, sp, kit) == [], deck
+    # a node the netlist lacks is caught (the latch of an older sequencer)
+    assert missing_ic_nodes([("xu_lat", "qint"), (None, "lat")], sp, kit) == ["xu_lat.qint", "lat"]
+    assert missing_ic_nodes([("xq0_reg", "net99")], sp, kit) == ["xq0_reg.net99"]
 
 
 def _swap_two_nodes(sp_text, cell):
@@ -165,7 +212,7 @@ def _swap_two_nodes(sp_text, cell):
     return "\n".join(out) + "\n"
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_nor2b_1", "sg13g2_inv_1"])
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_o21ai_1", "sg13g2_inv_1"])
 def test_garbled_copy_fails(generated, tmp_path, cell):
     sp, v, pins = generated
     bad = tmp_path / "nagtick_seq.sp"
@@ -176,9 +223,9 @@ def test_garbled_copy_fails(generated, tmp_path, cell):
 
 def test_missing_instance_fails(generated):
     sp, v, pins = generated
-    lines = [ln for ln in sp.splitlines() if not ln.startswith("Xu_lat ")]
+    lines = [ln for ln in sp.splitlines() if not ln.startswith("Xu_sun ")]
     assert len(lines) == len(sp.splitlines()) - 1
-    assert any("u_lat" in e for e in check_netlist("\n".join(lines), v, pins))
+    assert any("u_sun" in e for e in check_netlist("\n".join(lines), v, pins))
 
 
 def test_checker_reads_known_answer():
@@ -287,27 +334,29 @@ def control_block():
     return text[start + 1:end + len("\n.endc")]
 
 
-def pwl(times, amp):
-    """Pulses of height amp (an expression) rising at the given times (in periods), T/4 long."""
+def pwl(times, amp, length):
+    """Pulses of height amp (an expression) rising at the given times (in periods), length (in
+    periods) long."""
     pts = ["0 0"]
     for t in times:
-        a = t * T
-        pts += [f"{a:.9e} 0", f"{a + 1e-9:.9e} {amp}", f"{a + T / 4:.9e} {amp}", f"{a + T / 4 + 1e-9:.9e} 0"]
+        a, b = t * T, (t + length) * T
+        pts += [f"{a:.9e} 0", f"{a + 1e-9:.9e} {amp}", f"{b:.9e} {amp}", f"{b + 1e-9:.9e} 0"]
     return "PWL(" + " ".join(pts) + ")"
 
 
-def synthetic_deck(v1, p1, v2, p2, with_fire_p=True, load_ohm=144e6):
+def synthetic_deck(v1, p1, v2, p2, with_fire_p=True, load_ohm=144e6, v_len=1.0, p_len=0.5):
     """Sources standing in for the sequencer, then the bench's own .control block. v1, p1: FIRE_V and
-    FIRE_P rise times (periods) in run 1; v2, p2 in run 2, which the block selects with en0 = 1."""
+    FIRE_P rise times (periods) in run 1; v2, p2 in run 2, which the block selects with en0 = 1;
+    v_len, p_len: how long each pulse stays high (periods; the sequencer's are 1 and 0.5)."""
     lines = ["* synthetic stand-in for nagtick_seq", ".param vdd=1.2", ".param en0 = 0",
              ".param tclk = {1/32768}", "Vdd VDD 0 {vdd}", f"Rload VDD 0 {load_ohm}",
              "Vclk clks_src 0 PULSE(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})",
              "Rclk clks_src CLKS 10k", "Cclks CLKS 0 5f",
              "Ven en_src 0 PULSE({en0*vdd} {vdd} 5u 10n 10n 1 2)", "Ren en_src EN 10k"]
-    nodes = [("FIRE_V", v1, v2)] + ([("FIRE_P", p1, p2)] if with_fire_p else [])
-    for name, run1, run2 in nodes:
-        lines.append(f"V{name}1 {name} m{name} {pwl(run1, '{1.2*(1-en0)}')}")
-        lines.append(f"V{name}2 m{name} 0 {pwl(run2, '{1.2*en0}')}")
+    nodes = [("FIRE_V", v1, v2, v_len)] + ([("FIRE_P", p1, p2, p_len)] if with_fire_p else [])
+    for name, run1, run2, length in nodes:
+        lines.append(f"V{name}1 {name} m{name} {pwl(run1, '{1.2*(1-en0)}', length)}")
+        lines.append(f"V{name}2 m{name} 0 {pwl(run2, '{1.2*en0}', length)}")
     # CLK4K rises at 3.5 T, 11.5 T, 19.5 T; SU falls at 7.5 T in run 1 and stays low in run 2
     lines += ["Vc4 CLK4K 0 PULSE(0 1.2 {3.5*tclk} 1n 1n {4*tclk} {8*tclk})",
               "Vsu SU 0 PWL(0 {1.2*(1-en0)} {7.5*tclk} {1.2*(1-en0)} {7.5*tclk+1n} 0)"]
@@ -375,6 +424,16 @@ def test_measure_sees_runt(tmp_path):
     assert fig["fire_p_edges"] == 1 and fig["order_ok"] == 1
     assert fig["fire_p_idle_max"] == pytest.approx(0.4, abs=0.01)
     assert fig["fire_v_idle_max"] < 1e-6
+
+
+def test_measure_pulse_lengths(tmp_path):
+    # a FIRE_P that stays high a whole period, or a FIRE_V two periods, is high where it should be idle
+    fig, _ = run_deck(tmp_path, synthetic_deck([7.0], [7.5], [1.0], [1.5], p_len=1.0))
+    assert fig["fire_p_idle_max"] == pytest.approx(1.2, abs=0.01)
+    assert fig["fire_v_idle_max"] < 1e-6
+    fig, _ = run_deck(tmp_path, synthetic_deck([7.0], [7.5], [1.0], [1.5], v_len=2.0))
+    assert fig["fire_v_idle_max"] == pytest.approx(1.2, abs=0.01)
+    assert fig["fire_p_idle_max"] < 1e-6
 
 
 def test_measure_late_ic_pulse(tmp_path):
