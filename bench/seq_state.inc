@@ -14,6 +14,6 @@
 .ic v(xdut.xseq.xq0_reg.net5)={sq0*vdd} v(xdut.xseq.xq0_reg.net2)={(1-sq0)*vdd} v(xdut.xseq.xq0_reg.net4)={sm0*vdd} v(xdut.xseq.xq0_reg.net6)={(1-sm0)*vdd}
 .ic v(xdut.xseq.xq1_reg.net5)={sq1*vdd} v(xdut.xseq.xq1_reg.net2)={(1-sq1)*vdd} v(xdut.xseq.xq1_reg.net4)={sm1*vdd} v(xdut.xseq.xq1_reg.net6)={(1-sm1)*vdd}
 .ic v(xdut.xseq.xq2_reg.net5)={sq2*vdd} v(xdut.xseq.xq2_reg.net2)={(1-sq2)*vdd} v(xdut.xseq.xq2_reg.net4)={sm2*vdd} v(xdut.xseq.xq2_reg.net6)={(1-sm2)*vdd}
-* injection mode: the start-up flag's set-reset pair and latch hold seen4 = 1, sun = 1 (nets of
+* injection mode: the start-up flag's set-reset pair and latch hold seen = 1, sun = 1 (nets of
 * nagtick_seq) and SU = 0 (a net of the top, nagtick or its metered copy, at xdut)
-.ic v(xdut.xseq.seen4)={vdd} v(xdut.xseq.seen4_b)=0 v(xdut.xseq.sun)={vdd} v(xdut.SU)=0
+.ic v(xdut.xseq.seen)={vdd} v(xdut.xseq.seen_b)=0 v(xdut.xseq.sun)={vdd} v(xdut.SU)=0

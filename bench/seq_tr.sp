@@ -1,18 +1,23 @@
 * seq_tr: transistor-level sanity run of the synthesised sequencer nagtick_seq (sg13g2_stdcell cells)
 *
-* Run 1: EN low for 5 us, then high; CLKS (32.768 kHz, 2 ns edges, through 10 kohm) runs 20 periods.
-*   The count advances on falling CLKS edges. The first frame after EN hands over (SU falls on the
-*   first 7-to-0 wrap, at the falling edge 8 T), the second frame fires FIRE_V at the falling edge
-*   15 T that enters state 7 and FIRE_P at the rising edge 15.5 T. The run lasts 20.25 T so that the
-*   third CLK4K edge (falling edge 20 T) is inside it. Expected: fire_v_edges = 1, fire_p_edges = 1,
-*   clk4k_edges = 3 (4 T, 12 T, 20 T), su_final = 0, order_ok = 1.
-*   power_nw is the average VDD power over 8 whole periods (11.75 T to 19.75 T, a frame with its
+* Run 1: EN low for 5 us, then high; CLKS (32.768 kHz, 2 ns edges, through 10 kohm) runs 28 periods.
+*   The count advances on falling CLKS edges; frames wrap on the falling edges 8 T, 16 T, 24 T. AMP
+*   (the start-up block's amplitude detector) is low through the first frame, so SU holds through
+*   the wrap at 8 T; then it ripples as near its threshold (high from (k + 0.3) T to (k + 0.6) T for
+*   k = 10..15, low from 15.6 T on, as once SU is low). Its pulses in counts 4-7 (12.3 T to 15.6 T)
+*   set the hand-over, so SU falls on the wrap at 16 T. The third frame fires FIRE_V at the falling
+*   edge 23 T that enters state 7 and FIRE_P at the rising edge 23.5 T. The run lasts 28.25 T so
+*   that the fourth CLK4K edge (falling edge 28 T) is inside it. Expected: fire_v_edges = 1,
+*   fire_p_edges = 1, clk4k_edges = 4 (4 T, 12 T, 20 T, 28 T), su_final = 0, order_ok = 1,
+*   su_fall_us near 488.3 (16 T), handover_ok = 1: SU above VDD/2 from 6 us until it falls, below it
+*   after, its fall within 100 ns of 16 T, and no FIRE edge before it.
+*   power_nw is the average VDD power over 8 whole periods (19.75 T to 27.75 T, a frame with its
 *   pulse pair, window ends away from edges), output loads included. fire_v_idle_max and
 *   fire_p_idle_max are the highest FIRE levels outside their pulses (runts under VDD/2), in V; a
 *   FIRE_V pulse lasts a period (frame state 7), a FIRE_P pulse half a period.
 *   Run 1 starts from the .ic state below with EN low: the reset is shown from a running state.
-* Run 2: the same .ic state (injection mode, count 6, CLKS low) and EN high from t = 0, no EN edge;
-*   3 periods. The falling CLKS edge at T makes count 7, so FIRE_V rises at T and FIRE_P at 1.5 T:
+* Run 2: the same .ic state (injection mode, count 6, CLKS low) and EN high from t = 0, no EN edge,
+*   AMP low; 3 periods. The falling CLKS edge at T makes count 7, so FIRE_V rises at T and FIRE_P at 1.5 T:
 *   ic_fire_v_us near 30.5, ic_fire_p_us near 45.8, one edge each, SU low throughout, ic_ok = 1.
 *
 * Setting the sequencer's state in a whole-circuit deck: .ic on v(xdut.xseq.<instance>.<node>) and
@@ -24,8 +29,9 @@
 *                         net4 = D while it is low (master transparent).
 *   Clocks and data: xq0_reg CLK = clkb = not CLKS, D = not q0; xq1_reg CLK = not q0, D = not q1;
 *   xq2_reg CLK = not q1, D = not q2.
-*   start-up flag (nets of nagtick_seq): seen4 and seen4_b (a NAND set-reset pair), sun and SU (held
-*   by the o21ai u_sun and the nand2 u_su); injection mode: seen4 = 1, seen4_b = 0, sun = 1, SU = 0.
+*   start-up flag (nets of nagtick_seq): seen and seen_b (a NAND set-reset pair, set by AMP in counts
+*   4-7), sun and SU (held by the o21ai u_sun and the nand2 u_su); injection mode: seen = 1,
+*   seen_b = 0, sun = 1, SU = 0.
 * Injection mode, count k = 4 q2 + 2 q1 + q0 (1 = {vdd}, 0 = 0); per flop "net5 net4":
 *   k CLKS  q0_reg  q1_reg  q2_reg
 *   0  0    0 0     0 0     0 0
@@ -38,7 +44,7 @@
 *   7  0    1 1     1 0     1 0
 *   With CLKS high, q0_reg's master holds not q0 instead (its clock clkb is low); the other columns
 *   are the same.
-*   Set net2 = not net5, net6 = not net4, seen4_b = not seen4 and SU = not sun too: every node of each
+*   Set net2 = not net5, net6 = not net4, seen_b = not seen and SU = not sun too: every node of each
 *   loop is held, so the operating point can't settle in the other state. The lines below are count
 *   6, CLKS low.
 
@@ -62,10 +68,10 @@
 * The sequencer sits one level down, as in the whole circuit (xdut.xseq), so the .ic lines below are
 * the whole-circuit deck's own; signoff renames a nested net of a cell instantiated at the top level
 * (v(xseq.xq0_reg.net5) becomes v(xseq.xq0_reg_net5), a node that the hierarchical netlist lacks).
-.subckt seq_dut CLKS EN FIRE_V FIRE_P SU CLK32K CLK4K VDD
-Xseq CLKS EN FIRE_V FIRE_P SU CLK32K CLK4K VDD 0 nagtick_seq
+.subckt seq_dut CLKS EN AMP FIRE_V FIRE_P SU CLK32K CLK4K VDD
+Xseq CLKS EN AMP FIRE_V FIRE_P SU CLK32K CLK4K VDD 0 nagtick_seq
 .ends seq_dut
-Xdut CLKS EN FIRE_V FIRE_P SU CLK32K CLK4K VDD seq_dut
+Xdut CLKS EN AMP FIRE_V FIRE_P SU CLK32K CLK4K VDD seq_dut
 
 Vdd VDD 0 {vdd}
 * CLKS: rises at T/2, 3T/2, ... (XA's peaks), falls at T, 2T, ... (valleys)
@@ -74,6 +80,8 @@ Rclk clks_src CLKS 10k
 * EN: low (en0 = 0) for 5 us, then high; en0 = 1 holds it high from t = 0 (run 2)
 Ven en_src 0 PULSE({en0*vdd} {vdd} 5u 10n 10n 1 2)
 Ren en_src EN 10k
+* AMP: low, then rippling in frame 2 (run 1 only; low throughout run 2)
+Vamp AMP 0 PWL(0 0 {10.3*tclk} 0 {10.3*tclk+2n} {vdd*(1-en0)} {10.6*tclk} {vdd*(1-en0)} {10.6*tclk+2n} 0 {11.3*tclk} 0 {11.3*tclk+2n} {vdd*(1-en0)} {11.6*tclk} {vdd*(1-en0)} {11.6*tclk+2n} 0 {12.3*tclk} 0 {12.3*tclk+2n} {vdd*(1-en0)} {12.6*tclk} {vdd*(1-en0)} {12.6*tclk+2n} 0 {13.3*tclk} 0 {13.3*tclk+2n} {vdd*(1-en0)} {13.6*tclk} {vdd*(1-en0)} {13.6*tclk+2n} 0 {14.3*tclk} 0 {14.3*tclk+2n} {vdd*(1-en0)} {14.6*tclk} {vdd*(1-en0)} {14.6*tclk+2n} 0 {15.3*tclk} 0 {15.3*tclk+2n} {vdd*(1-en0)} {15.6*tclk} {vdd*(1-en0)} {15.6*tclk+2n} 0)
 * loads: the next stages (CLK32K and CLK4K leave the IP; FIRE and SU go to the PG and start-up amp)
 Cclk32k CLK32K 0 20f
 Cclk4k CLK4K 0 20f
@@ -86,7 +94,7 @@ Csu SU 0 5f
 .ic v(xdut.xseq.xq1_reg.net5)={vdd}  v(xdut.xseq.xq1_reg.net2)=0     v(xdut.xseq.xq1_reg.net4)={vdd} v(xdut.xseq.xq1_reg.net6)=0
 .ic v(xdut.xseq.xq2_reg.net5)={vdd}  v(xdut.xseq.xq2_reg.net2)=0     v(xdut.xseq.xq2_reg.net4)=0     v(xdut.xseq.xq2_reg.net6)={vdd}
 * SU is a port of the wrapper here, so a top-level node
-.ic v(xdut.xseq.seen4)={vdd} v(xdut.xseq.seen4_b)=0 v(xdut.xseq.sun)={vdd} v(SU)=0
+.ic v(xdut.xseq.seen)={vdd} v(xdut.xseq.seen_b)=0 v(xdut.xseq.sun)={vdd} v(SU)=0
 
 .control
 * T = 1/32768 s; edges are crossings of VDD/2 (a glitch that crosses it counts as an edge)
@@ -104,7 +112,7 @@ foreach run 1 2
     reset
     tran 10n 91.552734375u 0 100n
   else
-    tran 10n 617.98095703125u 0 100n
+    tran 10n 862.12158203125u 0 100n
   end
   let tt = time
   let npts = length(tt)
@@ -184,12 +192,61 @@ foreach run 1 2
       let k = k + 1
     end
   end
+  let vsu = vector(1)
   let vsu = v(SU)
   if $run = 1
-    * average VDD power over 11.75 T .. 19.75 T: trapezoidal sum over the steps inside the window
+    * hand-over: SU's first falling crossing of VDD/2; SU high from 6 us until it, low after it; the
+    * crossing within 100 ns of the wrap at 16 T; no FIRE edge before it
+    let t_su = -1
+    let k = 1
+    if length(vsu) <> npts
+      let k = npts
+    end
+    while k < npts
+      if t_su < 0
+        if vsu[k] < thr
+          if vsu[k - 1] >= thr
+            let t_su = tt[k - 1] + (thr - vsu[k - 1]) * (tt[k] - tt[k - 1]) / (vsu[k] - vsu[k - 1])
+          end
+        end
+      end
+      let k = k + 1
+    end
+    let handover_ok = 1
+    let su_fall_us = t_su * 1e6
+    if t_su < 0
+      let handover_ok = 0
+    else
+      let before = (tt ge 6u) * (tt lt t_su - 10n)
+      let su_min_before = vecmin(vsu * before + 2 * thr * (1 - before))
+      let su_max_after = vecmax(vsu * (tt gt t_su + 10n))
+      if su_min_before <= thr
+        let handover_ok = 0
+      end
+      if su_max_after >= thr
+        let handover_ok = 0
+      end
+      if abs(t_su - 16 * tclk) > tol
+        let handover_ok = 0
+      end
+      if n_FIRE_V > 0
+        if t_FIRE_V[0] <= t_su
+          let handover_ok = 0
+        end
+      end
+      if n_FIRE_P > 0
+        if t_FIRE_P[0] <= t_su
+          let handover_ok = 0
+        end
+      end
+    end
+    if missing > 0
+      let handover_ok = 0
+    end
+    * average VDD power over 19.75 T .. 27.75 T: trapezoidal sum over the steps inside the window
     let pvdd = -v(VDD) * i(Vdd)
-    let t_from = 11.75 * tclk
-    let t_to = 19.75 * tclk
+    let t_from = 19.75 * tclk
+    let t_to = 27.75 * tclk
     let n1 = npts - 1
     let dt = tt[1, n1] - tt[0, n1 - 1]
     let pmid = 0.5 * (pvdd[1, n1] + pvdd[0, n1 - 1])
@@ -205,6 +262,8 @@ foreach run 1 2
     echo "fire_v_idle_max = $&idle_FIRE_V"
     echo "fire_p_idle_max = $&idle_FIRE_P"
     echo "order_ok = $&ok"
+    echo "su_fall_us = $&su_fall_us"
+    echo "handover_ok = $&handover_ok"
   else
     let su_max = vecmax(vsu)
     let ic_fire_v_us = t_FIRE_V[0] * 1e6

@@ -15,7 +15,7 @@ import re
 import sys
 from collections import Counter
 
-PORTS = ["CLKS", "EN", "FIRE_V", "FIRE_P", "SU", "CLK32K", "CLK4K"]
+PORTS = ["CLKS", "EN", "AMP", "FIRE_V", "FIRE_P", "SU", "CLK32K", "CLK4K"]
 SUPPLIES = ["VDD", "VSS"]
 TOP = "nagtick_seq"
 

@@ -7,6 +7,11 @@
 // one-shot from each rising FIRE edge, so each FIRE output has exactly one rising edge a frame and no
 // glitch.
 //
+// Hand-over: SU (start-up mode) clears only on a frame wrap (the 7-to-0 step) after the start-up
+// block's amplitude detector AMP has been high during counts 4-7 of a frame, and stays clear after AMP
+// falls (the detector is off while SU is low). Without AMP the sequencer stays in start-up mode and
+// fires nothing. No hand-over counter (design review 22): the flag is two set-reset latches.
+//
 // EN low is the reset (asynchronous): SU high (start-up mode), FIRE_V, FIRE_P, CLK4K low, count
 // cleared. CLK32K is CLKS buffered and not gated: the slicer holds CLKS low while EN is low, so
 // CLK32K is low then too. EN must be low while VDD ramps.
@@ -18,16 +23,22 @@
 //     one frame state: FIRE_V is the state-7 decode and FIRE_P that decode gated by CLKS, with no
 //     latch clocked at 32 kHz;
 //   - three flip-flops (count bits q0, q1, q2, sg13g2_dfrbpq_1, inferred and mapped by dfflibmap);
-//     the start-up flag is held by two set-reset latches of four gates (0.42 nW in seqtr at tt,
-//     schematic, against 0.66 nW for a dfrbpq_1 and its output inverter) that switch once after EN;
+//     the start-up flag is held by two set-reset latches of five gates (AMP's gate included), which
+//     switch once after EN: without AMP's gate 0.42 nW in a per-cell metered scratch copy of seqtr
+//     (tt, schematic), against 0.66 nW for the dfrbpq_1 flag and its output inverter that it
+//     replaced;
+//   - per cell in that scratch copy (tt, schematic, before AMP's gate): q0_reg 2.06 nW, q1_reg 1.29,
+//     q2_reg 1.07 (with CLK4K's 20 fF), u_clk32k 1.11 (20 fF), u_clkb 0.79 (0.26 of it crowbar on the
+//     2 ns CLKS edges), n0..n2 inverters 0.66, u_firev 0.16, u_firep 0.24, flag 0.42: 7.80 nW;
 //   - CLKS sees two cells: the inverter that clocks bit 0 and drives the CLK32K inverter, and the
 //     FIRE_P gate.
 module nagtick_seq (
     input  logic CLKS,    // slicer clock, rail-to-rail, edges <= 2.5 ns
     input  logic EN,      // low: reset, start-up mode, outputs low
+    input  logic AMP,     // start-up amplitude above the hand-over threshold (low while SU is low)
     output logic FIRE_V,  // valley request: high through frame state 7 in injection mode
     output logic FIRE_P,  // peak request: high while CLKS is high in frame state 7 (injection mode)
-    output logic SU,      // start-up mode: high from EN low until the first frame wrap
+    output logic SU,      // start-up mode: high from EN low until the frame wrap after AMP
     output logic CLK32K,  // CLKS buffered (20 fF load)
     output logic CLK4K    // frame bit 2: CLKS / 8, 50 % duty (20 fF load)
 );
@@ -35,8 +46,9 @@ module nagtick_seq (
   logic clkb;        // CLKS inverted: bit 0's clock and the CLK32K driver's input
   logic q0, q1, q2;  // frame count, bit 0 toggles on falling CLKS edges
   logic n0, n1, n2;  // complements: toggle data of each bit and ripple clock of the next bit
-  logic seen4;       // set once the count has reached 4 after EN (q2 high)
-  logic seen4_b;     // its set-reset partner
+  logic amp_set_n;   // low while AMP is high in counts 4-7 (q2 high)
+  logic seen;        // AMP has been high in counts 4-7 since EN
+  logic seen_b;      // its set-reset partner
   logic sun;         // injection mode (not SU)
 
   assign n0 = ~q0;
@@ -63,15 +75,17 @@ module nagtick_seq (
   assign CLK4K = q2;  // the flop's own output stage drives the 20 fF load (an inverter's size)
 
   // ---- Start-up flag: two set-reset latches, reset by EN low, hand-instantiated ----
-  // seen4 (NAND pair) is set while q2 is high (n2 low: counts 4-7 of the first frame). sun is held by
-  // the o21ai and SU's nand2: sun = ~((q2 | seen4_b) & SU), SU = ~(EN & sun). Once seen4 is set
-  // (seen4_b low), q2 falling on the 7-to-0 wrap raises sun and SU falls; sun then holds itself
-  // through SU low. With EN low, SU and seen4_b rise at once, so sun falls and seen4 follows q2
-  // (reset low). The o21ai replaces a nand2 pair (same function, one cell fewer, 0.05 nW less in
-  // seqtr at tt, schematic).
-  sg13g2_nand2_1 u_seen   (.Y(seen4),   .A(n2), .B(seen4_b));
-  sg13g2_nand2_1 u_seen_b (.Y(seen4_b), .A(EN), .B(seen4));
-  sg13g2_o21ai_1 u_sun    (.Y(sun),     .A1(q2), .A2(seen4_b), .B1(SU));
+  // seen (NAND pair) is set while AMP and q2 are both high (counts 4-7: AMP may ripple at 32 kHz, any
+  // high moment sets it). sun is held by the o21ai and SU's nand2: sun = ~((q2 | seen_b) & SU),
+  // SU = ~(EN & sun). Once seen is set (seen_b low), q2 falling on the 7-to-0 wrap raises sun and SU
+  // falls; sun then holds itself through SU low, whatever AMP does. seen can only be set while q2 is
+  // high, so sun can't rise mid-frame. With EN low, SU and seen_b rise at once, so sun falls, and
+  // seen falls once q2 is reset low. The o21ai replaces a nand2 pair (same function, one cell fewer,
+  // 0.05 nW less in the metered scratch copy of seqtr, tt, schematic).
+  sg13g2_nand2_1 u_amp    (.Y(amp_set_n), .A(AMP), .B(q2));
+  sg13g2_nand2_1 u_seen   (.Y(seen),   .A(amp_set_n), .B(seen_b));
+  sg13g2_nand2_1 u_seen_b (.Y(seen_b), .A(EN), .B(seen));
+  sg13g2_o21ai_1 u_sun    (.Y(sun),    .A1(q2), .A2(seen_b), .B1(SU));
   sg13g2_nand2_1 u_su     (.Y(SU),      .A(EN), .B(sun));
 
   // ---- Pulse requests: glitch-critical decode, hand-instantiated ----
