@@ -1,24 +1,25 @@
 * seq_tr: transistor-level sanity run of the synthesised sequencer nagtick_seq (sg13g2_stdcell cells)
 *
 * Run 1: EN low for 5 us, then high; CLKS (32.768 kHz, 2 ns edges, through 10 kohm) runs 28 periods.
-*   The count advances on falling CLKS edges; frames wrap on the falling edges 8 T, 16 T, 24 T. AMP
-*   (the start-up block's amplitude detector) is low through the first frame, so SU holds through
-*   the wrap at 8 T; then it ripples as near its threshold (high from (k + 0.3) T to (k + 0.6) T for
-*   k = 10..15, low from 15.6 T on, as once SU is low). Its pulses in counts 4-7 (12.3 T to 15.6 T)
-*   set the hand-over, so SU falls on the wrap at 16 T. The third frame fires FIRE_V at the falling
-*   edge 23 T that enters state 7 and FIRE_P at the rising edge 23.5 T. The run lasts 28.25 T so
-*   that the fourth CLK4K edge (falling edge 28 T) is inside it. Expected: fire_v_edges = 1,
-*   fire_p_edges = 1, clk4k_edges = 4 (4 T, 12 T, 20 T, 28 T), su_final = 0, order_ok = 1,
-*   su_fall_us near 488.3 (16 T), handover_ok = 1: SU above VDD/2 from 6 us until it falls, below it
-*   after, its fall within 100 ns of 16 T, and no FIRE edge before it.
+*   The count advances on rising CLKS edges; frames wrap on the rising edges 7.5 T, 15.5 T, 23.5 T.
+*   AMP (the start-up block's amplitude detector) is low through the first frame, so SU holds
+*   through the wrap at 7.5 T; then it ripples as near its threshold (high from (k + 0.3) T to
+*   (k + 0.6) T for k = 10..15, low from 15.6 T on, as once SU is low). Its pulses in counts 4-7
+*   (11.5 T to 15.5 T) set the hand-over, so SU falls on the wrap at 15.5 T. Each frame from then on
+*   fires FIRE_V at the falling edge of state 0 (16 T, 24 T) and FIRE_P at the rising edge that makes
+*   state 1 (16.5 T, 24.5 T). The run lasts 28.25 T. Expected: fire_v_edges = 2, fire_p_edges = 2,
+*   clk4k_edges = 4 (3.5 T, 11.5 T, 19.5 T, 27.5 T), su_final = 0, order_ok = 1, su_fall_us near
+*   473.0 (15.5 T), handover_ok = 1: SU above VDD/2 from 6 us until it falls, below it after, its
+*   fall within 100 ns of 15.5 T, and no FIRE edge before it.
 *   power_nw is the average VDD power over 8 whole periods (19.75 T to 27.75 T, a frame with its
 *   pulse pair, window ends away from edges), output loads included. fire_v_idle_max and
 *   fire_p_idle_max are the highest FIRE levels outside their pulses (runts under VDD/2), in V; a
-*   FIRE_V pulse lasts a period (frame state 7), a FIRE_P pulse half a period.
+*   FIRE_V pulse lasts half a period, a FIRE_P pulse a period (frame state 1).
 *   Run 1 starts from the .ic state below with EN low: the reset is shown from a running state.
-* Run 2: the same .ic state (injection mode, count 6, CLKS low) and EN high from t = 0, no EN edge,
-*   AMP low; 3 periods. The falling CLKS edge at T makes count 7, so FIRE_V rises at T and FIRE_P at 1.5 T:
-*   ic_fire_v_us near 30.5, ic_fire_p_us near 45.8, one edge each, SU low throughout, ic_ok = 1.
+* Run 2: the .ic state (injection mode, count 7, CLKS low) and EN high from t = 0, no EN edge, AMP
+*   low; 3 periods. The rising CLKS edge at T/2 wraps the count to 0, so FIRE_V rises at T and FIRE_P
+*   at 1.5 T: ic_fire_v_us near 30.5, ic_fire_p_us near 45.8, one edge each, SU low throughout,
+*   ic_ok = 1.
 *
 * Setting the sequencer's state in a whole-circuit deck: .ic on v(xdut.xseq.<instance>.<node>) and
 * v(xdut.xseq.<net>), as below (bench/seq_state.inc does it for the whole-circuit decks). The storage
@@ -27,26 +28,26 @@
 *                         slave  net5 = Q, net2 = not Q (net1 = not Q drives the output stage);
 *                         master net4, net6 = not net4: net4 = Q while the flop's clock is high,
 *                         net4 = D while it is low (master transparent).
-*   Clocks and data: xq0_reg CLK = clkb = not CLKS, D = not q0; xq1_reg CLK = not q0, D = not q1;
-*   xq2_reg CLK = not q1, D = not q2.
+*   Clocks and data: xq0_reg CLK = CLK32K (CLKS buffered), D = not q0; xq1_reg CLK = not q0,
+*   D = not q1; xq2_reg CLK = not q1, D = not q2.
 *   start-up flag (nets of nagtick_seq): seen and seen_b (a NAND set-reset pair, set by AMP in counts
 *   4-7), sun and SU (held by the o21ai u_sun and the nand2 u_su); injection mode: seen = 1,
 *   seen_b = 0, sun = 1, SU = 0.
 * Injection mode, count k = 4 q2 + 2 q1 + q0 (1 = {vdd}, 0 = 0); per flop "net5 net4":
 *   k CLKS  q0_reg  q1_reg  q2_reg
-*   0  0    0 0     0 0     0 0
-*   1  0    1 1     0 1     0 0
-*   2  0    0 0     1 1     0 1
-*   3  0    1 1     1 0     0 1
-*   4  0    0 0     0 0     1 1
-*   5  0    1 1     0 1     1 1
-*   6  0    0 0     1 1     1 0
-*   7  0    1 1     1 0     1 0
-*   With CLKS high, q0_reg's master holds not q0 instead (its clock clkb is low); the other columns
-*   are the same.
+*   0  0    0 1     0 0     0 0
+*   1  0    1 0     0 1     0 0
+*   2  0    0 1     1 1     0 1
+*   3  0    1 0     1 0     0 1
+*   4  0    0 1     0 0     1 1
+*   5  0    1 0     0 1     1 1
+*   6  0    0 1     1 1     1 0
+*   7  0    1 0     1 0     1 0
+*   With CLKS high, q0_reg's master holds q0 instead (its clock is high); the other columns are the
+*   same. The decks' start state (bench/seq_state.inc) is count 7, CLKS low, for a pair one period on.
 *   Set net2 = not net5, net6 = not net4, seen_b = not seen and SU = not sun too: every node of each
 *   loop is held, so the operating point can't settle in the other state. The lines below are count
-*   6, CLKS low.
+*   7, CLKS low.
 
 .param tclk = {1/32768}
 .param en0 = 0
@@ -61,8 +62,8 @@
 * - chgtol=1e-17 itl4=50 abstol=1e-14 (the whole bench's set, docs/design-notes.md notes 11 and 13):
 *   with the sequencer that counts on falling edges, the deck stopped with "timestep too small" on bit
 *   0's complement n0 at slow (2 T) and at fast (8 T) without them; chgtol=1e-17 alone or
-*   itl4=50 abstol=1e-14 alone ran past 10 minutes at slow (scratch runs, not understood); all three
-*   ran at every corner.
+*   itl4=50 abstol=1e-14 alone ran past 10 minutes at slow (scratch runs, not understood); with all
+*   three, that cut and the present one (counting on rising edges) ran at every corner.
 .option trtol=1 rshunt=1e13 reltol=1e-4 chgtol=1e-17 itl4=50 abstol=1e-14
 
 * The sequencer sits one level down, as in the whole circuit (xdut.xseq), so the .ic lines below are
@@ -89,9 +90,9 @@ Cfv FIRE_V 0 5f
 Cfp FIRE_P 0 5f
 Csu SU 0 5f
 
-* count 6, injection mode, CLKS low
-.ic v(xdut.xseq.xq0_reg.net5)=0      v(xdut.xseq.xq0_reg.net2)={vdd} v(xdut.xseq.xq0_reg.net4)=0     v(xdut.xseq.xq0_reg.net6)={vdd}
-.ic v(xdut.xseq.xq1_reg.net5)={vdd}  v(xdut.xseq.xq1_reg.net2)=0     v(xdut.xseq.xq1_reg.net4)={vdd} v(xdut.xseq.xq1_reg.net6)=0
+* count 7, injection mode, CLKS low
+.ic v(xdut.xseq.xq0_reg.net5)={vdd}  v(xdut.xseq.xq0_reg.net2)=0     v(xdut.xseq.xq0_reg.net4)=0     v(xdut.xseq.xq0_reg.net6)={vdd}
+.ic v(xdut.xseq.xq1_reg.net5)={vdd}  v(xdut.xseq.xq1_reg.net2)=0     v(xdut.xseq.xq1_reg.net4)=0     v(xdut.xseq.xq1_reg.net6)={vdd}
 .ic v(xdut.xseq.xq2_reg.net5)={vdd}  v(xdut.xseq.xq2_reg.net2)=0     v(xdut.xseq.xq2_reg.net4)=0     v(xdut.xseq.xq2_reg.net6)={vdd}
 * SU is a port of the wrapper here, so a top-level node
 .ic v(xdut.xseq.seen)={vdd} v(xdut.xseq.seen_b)=0 v(xdut.xseq.sun)={vdd} v(SU)=0
@@ -102,8 +103,8 @@ let tclk = 30.517578125e-6
 let tol = 100e-9
 let edge_max = 64
 * how long each output may stay high after its rising edge
-let plen_FIRE_V = tclk
-let plen_FIRE_P = tclk / 2
+let plen_FIRE_V = tclk / 2
+let plen_FIRE_P = tclk
 let plen_CLK4K = 4 * tclk
 save VDD CLKS EN FIRE_V FIRE_P SU CLK4K i(Vdd)
 foreach run 1 2
@@ -147,7 +148,7 @@ foreach run 1 2
     let n_$sig = cnt
     let t_$sig = te
     * highest level outside the pulses that the edges open (from 10 ns before a rise to 100 ns after
-    * the time that a pulse may last: FIRE_V a period, FIRE_P half a period, CLK4K four periods): a
+    * the time that a pulse may last: FIRE_V half a period, FIRE_P a period, CLK4K four periods): a
     * runt that stays under VDD/2 shows here
     let plen = plen_$sig
     let idle = tt ge 0
@@ -196,7 +197,7 @@ foreach run 1 2
   let vsu = v(SU)
   if $run = 1
     * hand-over: SU's first falling crossing of VDD/2; SU high from 6 us until it, low after it; the
-    * crossing within 100 ns of the wrap at 16 T; no FIRE edge before it
+    * crossing within 100 ns of the wrap at 15.5 T; no FIRE edge before it
     let t_su = -1
     let k = 1
     if length(vsu) <> npts
@@ -226,7 +227,7 @@ foreach run 1 2
       if su_max_after >= thr
         let handover_ok = 0
       end
-      if abs(t_su - 16 * tclk) > tol
+      if abs(t_su - 15.5 * tclk) > tol
         let handover_ok = 0
       end
       if n_FIRE_V > 0

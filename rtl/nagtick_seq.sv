@@ -1,11 +1,11 @@
 // nagtick_seq: injection sequencer of the nagtick crystal oscillator.
 //
 // Counts the slicer clock CLKS (rises at XA's peaks, falls at XA's valleys) in a 3-bit ripple frame
-// that advances on falling CLKS edges and, in injection mode, asks the pulse generator for two pulses a
-// frame: FIRE_V at the valley (the falling CLKS edge that enters frame state 7) and FIRE_P at the next
-// peak (the rising CLKS edge half a period later, still in state 7). The pulse generator makes a
-// one-shot from each rising FIRE edge, so each FIRE output has exactly one rising edge a frame and no
-// glitch.
+// that advances on rising CLKS edges and, in injection mode, asks the pulse generator for two pulses a
+// frame: FIRE_V at the valley (the falling CLKS edge in frame state 0, just after the wrap) and FIRE_P
+// at the next peak (the rising CLKS edge that makes state 1). The pulse generator makes a one-shot
+// from each rising FIRE edge, so each FIRE output has exactly one rising edge a frame and no glitch;
+// FIRE_V falls before FIRE_P rises.
 //
 // Hand-over: SU (start-up mode) clears only on a frame wrap (the 7-to-0 step) after the start-up
 // block's amplitude detector AMP has been high during counts 4-7 of a frame, and stays clear after AMP
@@ -19,32 +19,33 @@
 // Power rules the structure (the standard cells cost more than all analog blocks together):
 //   - ripple divide-by-8: only bit 0 is clocked at 32 kHz, each next bit by the previous bit's
 //     complement, so bit 1 sees 16 kHz and bit 2 8 kHz;
-//   - the frame advances on falling CLKS edges, so the valley and the peak of a pulse pair fall in
-//     one frame state: FIRE_V is the state-7 decode and FIRE_P that decode gated by CLKS, with no
-//     latch clocked at 32 kHz;
+//   - FIRE_V is state 0 gated by the low CLKS level and FIRE_P the state-1 decode: the ripple's
+//     transients come while CLKS is high, and state 1 is never one, so no latch is clocked at 32 kHz;
 //   - three flip-flops (count bits q0, q1, q2, sg13g2_dfrbpq_1, inferred and mapped by dfflibmap);
 //     the start-up flag is held by two set-reset latches of five gates (AMP's gate included), which
 //     switch once after EN: without AMP's gate 0.42 nW in a per-cell metered scratch copy of seqtr
 //     (tt, schematic), against 0.66 nW for the dfrbpq_1 flag and its output inverter that it
 //     replaced;
-//   - per cell in that scratch copy (tt, schematic, before AMP's gate): q0_reg 2.06 nW, q1_reg 1.29,
-//     q2_reg 1.07 (with CLK4K's 20 fF), u_clk32k 1.11 (20 fF), u_clkb 0.79 (0.26 of it crowbar on the
-//     2 ns CLKS edges), n0..n2 inverters 0.66, u_firev 0.16, u_firep 0.24, flag 0.42: 7.80 nW;
-//   - CLKS sees two cells: the inverter that clocks bit 0 and drives the CLK32K inverter, and the
-//     FIRE_P gate.
+//   - per cell in a scratch copy of this sequencer in seqtr (tt, schematic, before AMP's gate):
+//     q0_reg 2.11 nW, q1_reg 1.38, q2_reg 1.10 (with CLK4K's 20 fF), u_clk32k 1.80 (20 fF and bit 0's
+//     clock), n0..n2 inverters 0.62, decode 0.48, flag 0.45: 7.93 nW. A cut that counted on falling
+//     edges (FIRE_V the state-7 decode, high a whole period) read 7.80 nW but held FIRE_V high through
+//     the peak pulse, which the pulse generator does not take (below);
+//   - CLKS sees two cells: the CLK32K buffer, whose output clocks bit 0, and the FIRE_V gate; the
+//     FIRE_P decode sees no 32 kHz signal.
 module nagtick_seq (
     input  logic CLKS,    // slicer clock, rail-to-rail, edges <= 2.5 ns
     input  logic EN,      // low: reset, start-up mode, outputs low
     input  logic AMP,     // start-up amplitude above the hand-over threshold (low while SU is low)
-    output logic FIRE_V,  // valley request: high through frame state 7 in injection mode
-    output logic FIRE_P,  // peak request: high while CLKS is high in frame state 7 (injection mode)
+    output logic FIRE_V,  // valley request: high while CLKS is low in frame state 0 (injection mode)
+    output logic FIRE_P,  // peak request: high through frame state 1 (injection mode)
     output logic SU,      // start-up mode: high from EN low until the frame wrap after AMP
     output logic CLK32K,  // CLKS buffered (20 fF load)
     output logic CLK4K    // frame bit 2: CLKS / 8, 50 % duty (20 fF load)
 );
 
-  logic clkb;        // CLKS inverted: bit 0's clock and the CLK32K driver's input
-  logic q0, q1, q2;  // frame count, bit 0 toggles on falling CLKS edges
+  logic nsu_hi;      // q2 | SU: high except in counts 0-3 of injection mode
+  logic q0, q1, q2;  // frame count, bit 0 toggles on rising CLKS edges
   logic n0, n1, n2;  // complements: toggle data of each bit and ripple clock of the next bit
   logic amp_set_n;   // low while AMP is high in counts 4-7 (q2 high)
   logic seen;        // AMP has been high in counts 4-7 since EN
@@ -56,11 +57,13 @@ module nagtick_seq (
   assign n2 = ~q2;
 
   // ---- Clock path: the only cells that switch at 32 kHz, hand-instantiated ----
-  sg13g2_inv_1 u_clkb   (.Y(clkb),   .A(CLKS));  // bit 0's clock (falling CLKS edges)
-  sg13g2_inv_1 u_clk32k (.Y(CLK32K), .A(clkb));  // one stage from clkb into the 20 fF load
+  // CLK32K is CLKS through one buffer cell; its output also clocks bit 0 (sharp edges into the flop's
+  // clock inverter: 0.3 nW less than clocking it from CLKS's 2 ns edges, seqtr scratch copy, tt).
+  sg13g2_buf_1 u_clk32k (.X(CLK32K), .A(CLKS));
 
-  // Ripple divide-by-8, up-counting. A bit toggles when the previous bit falls (its complement rises).
-  always_ff @(posedge clkb or negedge EN)
+  // Ripple divide-by-8, up-counting on rising CLKS edges. A bit toggles when the previous bit falls
+  // (its complement rises).
+  always_ff @(posedge CLK32K or negedge EN)
     if (!EN) q0 <= 1'b0;
     else     q0 <= n0;
 
@@ -89,17 +92,20 @@ module nagtick_seq (
   sg13g2_nand2_1 u_su     (.Y(SU),      .A(EN), .B(sun));
 
   // ---- Pulse requests: glitch-critical decode, hand-instantiated ----
-  // FIRE_V = q0 & q1 & q2 & ~SU (frame state 7 in injection mode), from the complements that exist
-  // anyway. The count moves only on falling CLKS edges and its ripple transients (7-6-4-0, 3-2-0-4,
-  // 1-0-2, 5-4-6) never pass through 7, so FIRE_V rises once, just after the falling edge that enters
-  // state 7, and falls after the next falling edge. SU falls on a wrap, after n2 has risen, so it
-  // can't open a state 7 that is under way.
-  // The fastest input sits next to the output in the PMOS stack, the static SU at VDD, so the stack's
-  // inner nodes move at the slow bits' rate.
-  sg13g2_nor4_1 u_firev (.Y(FIRE_V), .A(SU), .B(n2), .C(n1), .D(n0));
+  // The count moves only just after rising CLKS edges (bit 0 is clocked by CLK32K, CLKS buffered) and
+  // its ripple transients (7-6-4-0, 3-2-0-4, 1-0-2, 5-4-6) pass through 0 but never through 1.
+  // FIRE_V = ~CLKS & (count 0) & ~SU: the transients through 0 come while CLKS is high, which holds
+  // FIRE_V low, so FIRE_V rises once, on the falling CLKS edge of state 0, and falls on the next
+  // rising edge, before the count moves on. nsu_hi = q2 | SU (high except in counts 0-3 of
+  // injection mode).
+  sg13g2_nand2_1 u_nsu   (.Y(nsu_hi), .A(n2), .B(sun));
+  sg13g2_nor4_1  u_firev (.Y(FIRE_V), .A(nsu_hi), .B(q1), .C(q0), .D(CLKS));
 
-  // FIRE_P = FIRE_V & CLKS: FIRE_V moves only while CLKS is low, so FIRE_P rises once, on the rising
-  // CLKS edge half a period after FIRE_V rose (never without it), and falls with CLKS.
-  sg13g2_and2_1 u_firep (.X(FIRE_P), .A(FIRE_V), .B(CLKS));
+  // FIRE_P = (count 1) & ~SU: it rises once, when bit 0 rises on the rising CLKS edge after FIRE_V
+  // (count 1 is never a ripple transient), and falls on the next rising edge. FIRE_V has fallen by
+  // then: the pulse generator's two channels share their sink, and a FIRE_V still high through the
+  // peak pulse cut it to 0.04 us (pg bench, scratch copy with FIRE_V high for a whole period, tt,
+  // schematic). SU falls only on the 7-to-0 wrap, so the first FIRE_P follows a FIRE_V.
+  sg13g2_nor4_1  u_firep (.Y(FIRE_P), .A(SU), .B(q2), .C(q1), .D(n0));
 
 endmodule

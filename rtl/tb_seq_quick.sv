@@ -2,7 +2,7 @@
 //   iverilog -g2012 -o build/seq/tb_seq_quick rtl/tb_seq_quick.sv rtl/nagtick_seq.sv \
 //     $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
 //     $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v && vvp build/seq/tb_seq_quick
-// Runs 56 CLKS periods after EN rises. AMP stays low for the first two frames (SU must hold through
+// Runs 57 CLKS periods after EN rises. AMP stays low for the first two frames (SU must hold through
 // their wraps), then ripples from period 18 on (high from T/8 to 3T/8 after each rising edge while SU
 // is high, as the start-up block's detector near its threshold; low once SU falls). Prints the rising
 // FIRE edges by CLKS period and SU's fall; ends with "quick_errors = N".
@@ -21,8 +21,8 @@ module tb_seq_quick;
   always @(negedge su) begin
     su_fall = rises;
     $display("SU falls after CLKS rise %0d, CLKS=%b", rises, clks);
-    if (clks !== 1'b0) begin
-      $display("error: SU fell with CLKS high (not on the wrap's falling edge)");
+    if (clks !== 1'b1) begin
+      $display("error: SU fell with CLKS low (not just after the wrap's rising edge)");
       errors++;
     end
   end
@@ -58,7 +58,7 @@ module tb_seq_quick;
     end
     #4000 en = 1'b1;
     #(T / 2);
-    for (int i = 1; i <= 56; i++) begin
+    for (int i = 1; i <= 57; i++) begin
       clks = 1'b1;
       if (i >= 18) begin
         #(T / 8) amp = su;
@@ -70,15 +70,15 @@ module tb_seq_quick;
       clks = 1'b0;
       #(T / 2);
     end
-    // The count advances on falling edges. Frames wrap on the falling edges after rises 8, 16, 24:
-    // AMP is first high in counts 4-7 of the third frame, so SU falls after rise 24; FIRE_V follows
-    // rises 31, 39, 47, 55 (falling edges), FIRE_P rises 32, 40, 48, 56.
+    // The count advances on rising edges. Frames wrap on rises 8, 16, 24: AMP is first high in
+    // counts 4-7 of the third frame (rises 20-23), so SU falls on rise 24; FIRE_V follows rises 24,
+    // 32, 40, 48, 56 (falling edges), FIRE_P rises 25, 33, 41, 49, 57.
     if (su_fall != 24) begin
       $display("error: SU fell after rise %0d, expected 24", su_fall);
       errors++;
     end
-    if (nv != 4 || np != 4) begin
-      $display("error: %0d FIRE_V and %0d FIRE_P rising edges, expected 4 each", nv, np);
+    if (nv != 5 || np != 5) begin
+      $display("error: %0d FIRE_V and %0d FIRE_P rising edges, expected 5 each", nv, np);
       errors++;
     end
     if (su !== 1'b0) begin

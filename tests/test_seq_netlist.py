@@ -212,7 +212,7 @@ def _swap_two_nodes(sp_text, cell):
     return "\n".join(out) + "\n"
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_o21ai_1", "sg13g2_inv_1"])
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_o21ai_1", "sg13g2_buf_1"])
 def test_garbled_copy_fails(generated, tmp_path, cell):
     sp, v, pins = generated
     bad = tmp_path / "nagtick_seq.sp"
@@ -344,11 +344,11 @@ def pwl(times, amp, length):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def synthetic_deck(v1, p1, v2, p2, with_fire_p=True, load_ohm=144e6, v_len=1.0, p_len=0.5, su_fall=16.0,
+def synthetic_deck(v1, p1, v2, p2, with_fire_p=True, load_ohm=144e6, v_len=0.5, p_len=1.0, su_fall=15.5,
                    su_rise=None):
     """Sources standing in for the sequencer, then the bench's own .control block. v1, p1: FIRE_V and
     FIRE_P rise times (periods) in run 1; v2, p2 in run 2, which the block selects with en0 = 1;
-    v_len, p_len: how long each pulse stays high (periods; the sequencer's are 1 and 0.5); su_fall,
+    v_len, p_len: how long each pulse stays high (periods; the sequencer's are 0.5 and 1); su_fall,
     su_rise: when SU falls and rises again in run 1 (periods; None: never)."""
     lines = ["* synthetic stand-in for nagtick_seq", ".param vdd=1.2", ".param en0 = 0",
              ".param tclk = {1/32768}", "Vdd VDD 0 {vdd}", f"Rload VDD 0 {load_ohm}",
@@ -394,7 +394,7 @@ def test_measure_known_answer(tmp_path):
     assert abs(fig["su_final"]) < 1e-6
     assert fig["power_nw"] == pytest.approx(10.0, rel=1e-3)  # 1.2 V over 144 Mohm
     assert fig["order_ok"] == 1
-    assert fig["su_fall_us"] == pytest.approx(16 * T * 1e6, abs=0.01)
+    assert fig["su_fall_us"] == pytest.approx(15.5 * T * 1e6, abs=0.01)
     assert fig["handover_ok"] == 1
     assert fig["fire_v_idle_max"] < 1e-6 and fig["fire_p_idle_max"] < 1e-6
     assert fig["ic_fire_v_edges"] == 1 and fig["ic_fire_p_edges"] == 1
@@ -436,19 +436,19 @@ def test_measure_sees_runt(tmp_path):
 
 
 def test_measure_pulse_lengths(tmp_path):
-    # a FIRE_P that stays high a whole period, or a FIRE_V two periods, is high where it should be idle
-    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], p_len=1.0))
-    assert fig["fire_p_idle_max"] == pytest.approx(1.2, abs=0.01)
-    assert fig["fire_v_idle_max"] < 1e-6
-    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], v_len=2.0))
+    # a FIRE_V that stays high a whole period, or a FIRE_P two periods, is high where it should be idle
+    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], v_len=1.0))
     assert fig["fire_v_idle_max"] == pytest.approx(1.2, abs=0.01)
     assert fig["fire_p_idle_max"] < 1e-6
+    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], p_len=2.0))
+    assert fig["fire_p_idle_max"] == pytest.approx(1.2, abs=0.01)
+    assert fig["fire_v_idle_max"] < 1e-6
 
 
 @pytest.mark.parametrize("kw", [
     dict(su_fall=8.0),                  # SU falls on the first wrap, before AMP (a period or more early)
     dict(su_fall=18.0),                 # SU falls after the first valley pulse
-    dict(su_fall=16.0, su_rise=20.0),   # SU rises again after the hand-over
+    dict(su_fall=15.5, su_rise=20.0),   # SU rises again after the hand-over
     dict(su_fall=None),                 # SU never falls
 ])
 def test_measure_bad_handover(tmp_path, kw):
@@ -459,10 +459,10 @@ def test_measure_bad_handover(tmp_path, kw):
 
 def test_measure_handover_time(tmp_path):
     # SU falling 50 ns after the wrap passes, 150 ns after it fails (tolerance 100 ns)
-    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], su_fall=16.0 + 50e-9 / T))
+    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], su_fall=15.5 + 50e-9 / T))
     assert fig["handover_ok"] == 1
-    assert fig["su_fall_us"] == pytest.approx(16 * T * 1e6 + 0.05, abs=0.005)
-    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], su_fall=16.0 + 150e-9 / T))
+    assert fig["su_fall_us"] == pytest.approx(15.5 * T * 1e6 + 0.05, abs=0.005)
+    fig, _ = run_deck(tmp_path, synthetic_deck([17.0], [17.5], [1.0], [1.5], su_fall=15.5 + 150e-9 / T))
     assert fig["handover_ok"] == 0
 
 
