@@ -9,9 +9,10 @@ nagtick_startup bench, start-up on: pin impedance, operating point, start-up fro
 *                 away from its operating point (run of 20 ms, 1 us samples; 20 means not settled)
 *   bias_settle_ms  same ramp: last time the VDD current is more than 10 % off its operating point
 *                 (both print 'transient_stopped_early', not a number, if the run ends before 20 ms)
-* The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
+* The settled amplitude, the hand-over threshold (AMP) and the common mode with the crystal are in bench
+* startup_amp. The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
 
-Xsu xa xb su ibsu vdd vddl 0 nagtick_startup
+Xsu xa xb su ibsu amp vdd vddl 0 nagtick_startup
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vddl vddl 0 dc {vddl} pwl(0 0 10u {vddl})
 * SU driven high through 10 kohm, following the VDD ramp
@@ -30,6 +31,8 @@ Iinj xb xa dc 0 ac 1
 * Gear, reltol 1e-4 and trtol 1 for the supply ramp: without them the ramp stops on 'timestep too small' at
 * the SU inverter (ff 0 C, 11 of 60 mismatch samples). No motional branch here: nothing for Gear to damp
 .option method=gear reltol=1e-4 trtol=1
+* the amplitude detector's latch holds either state at DC: start it reset (AMP low)
+.nodeset v(xsu.ampb)={vdd}
 
 .control
 * no transient fallback for an operating point that fails: such a run must stop with an error

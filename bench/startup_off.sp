@@ -5,9 +5,10 @@ nagtick_startup bench, start-up off: pin leakage, supply power and pin loading w
 *   gxa_off_ns, cxa_off_ff   conductance and capacitance of XA to ground at 32.768 kHz (XB held)
 *   gxb_off_ns, cxb_off_ff   the same for XB (XA held): what the block adds to the crystal's load
 *                 in injection mode (a conductance G to ground adds about G/(w*2 pF)^2/4 to its 36 kohm)
+*   amp_off_v     AMP with SU low (the detector's defined low output; the 1 pS solve)
 * The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
 
-Xoff xa xb su ibsu vdd vddl 0 nagtick_startup
+Xoff xa xb su ibsu amp vdd vddl 0 nagtick_startup
 Vdd vdd 0 dc {vdd}
 Vddl vddl 0 dc {vddl}
 * SU low through 10 kohm
@@ -33,7 +34,7 @@ Vxb xb 0 dc {vddl/2} ac 0
 .control
 * no transient fallback for an operating point that fails: such a run must stop with an error
 optran 1 1 1 0 0 0
-save v(vdd) v(vddl) i(vdd) i(vddl) i(vxa) i(vxb)
+save v(vdd) v(vddl) i(vdd) i(vddl) i(vxa) i(vxb) v(amp)
 op
 let ia2 = i(vxa)
 let ib2 = i(vxb)
@@ -52,6 +53,8 @@ let off_power_pw = 1e12*(2*p1 - {$p2name}.p2)
 echo "leak_xa_pa = $&leak_xa_pa"
 echo "leak_xb_pa = $&leak_xb_pa"
 echo "off_power_pw = $&off_power_pw"
+let amp_off_v = v(amp)
+echo "amp_off_v = $&amp_off_v"
 * admittance of XA to ground with XB held, then of XB with XA held
 ac lin 1 32768 32768
 let ya = -i(vxa)

@@ -1,7 +1,10 @@
 * nagtick_startup: Pierce start-up amplifier of nagtick (IHP SG13G2, sg13_lv devices, cap_cmim)
 *
 * Ports: XA, XB crystal pins; SU start-up enable (VDD logic, high = on); IB_SU bias input (the core sinks
-* 4 nA from it); VDD 1.08-1.32 V; VDDL 0.135-0.165 V; VSS.
+* 4 nA from it); AMP amplitude flag (VDD logic, to the sequencer); VDD 1.08-1.32 V; VDDL 0.135-0.165 V; VSS.
+* AMP: low while SU is low; with SU high it rises once the differential pin amplitude passes the hand-over
+* threshold, about 0.78 VDDL on a rising envelope (0.78 / 0.77 / 0.78 at tt / slow / fast, bench
+* startup_amp, schematic; see the detector below), and stays high until SU falls.
 *
 * Choice: an amplifier fed from VDD and AC-coupled to the pins, the pins biased to VDDL/2, rather than an
 * inverter fed from VDDL. Reasons:
@@ -16,9 +19,8 @@
 * bias (10 nA). Each pin goes to VCM through an NMOS element (MB) whose gate follows its pin by
 * k = CK/(CK+CG) = 0.64, about n/2: the element's current is then an odd function of the pin swing
 * (2*IF*sinh(dv/2UT)), so it does not rectify and the pins' DC does not move with amplitude. A weak NMOS
-* element across the pins (CL) and D's swing limit the amplitude: from a 100 / 200 mV differential start the
-* crystal grows / shrinks towards ~150 mV (tt, slow) and ~80 mV (fast); the pins' common mode stays within
-* 10 mV of VDDL/2 on the way (XB alone 28 mV off at 200 mV, slow: the clamp's DC between unequal pin swings).
+* element across the pins (CL) and D's swing limit the amplitude (see bench startup_amp for the settled
+* amplitude at each corner; the pins' common mode and each pin's mean are printed there too).
 * VCM ~ UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
 * Off (SU low): bias, amplifier, VCM generator, pin elements and clamp have no current; CO is cut from D by
 * a PMOS switch; the pin elements' far side (VCM) floats at the pins' own common mode, cut from the VCM
@@ -29,7 +31,7 @@
 * w=0.5 l=2 (long: matching; its low threshold does not matter, see the cascode note); min-L NMOS (l=0.13,
 * stacks of w=0.6 for matching) where a high threshold is wanted (replica and pin elements: least leakage
 * when off); minimum devices for switches.
-.subckt nagtick_startup XA XB SU IB_SU VDD VDDL VSS
+.subckt nagtick_startup XA XB SU IB_SU AMP VDD VDDL VSS
 
 * ---- SU complement (SUB = not SU) ----
 * minimum devices: only gates load SUB; the NMOS pair is stacked to halve its leakage from VDD when SU is low
@@ -76,13 +78,18 @@ XNL2 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XNL3 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNL4 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNL5 NL VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* self-bias D -> GP: anti-parallel diode-connected PMOS, 2.7 Gohm (fast) to 55 Tohm (slow) near 0 V.
-* At 32.768 kHz D moves only a few times GP (D is loaded by CO and the pins), so even 2.7 Gohm takes ~1 %
-* of the input. l=1.5: at slow the diodes' exponential law keeps D in range for 10 pA of stray current at
-* GP (l=10 failed at 1 pA) and the operating point converges in every corner and mismatch sample tried
-* (l=2 failed in 2 of 73); at fast a stronger pair loads GP at large swing and lowers the start-up amplitude
-XPR1 D GP GP VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPR2 GP D D VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* self-bias D -> GP: two anti-parallel diode-connected PMOS pairs in series (PRM between them), each half of
+* the old single pair's L. At 32.768 kHz D moves several times GP (D is loaded by CO and the pins), so the
+* element sees D's and GP's swings in opposite phase; one pair (l=1.5) saw all of it and at fast conducted
+* exponentially at the swing's peaks, loading GP: the start-up amplitude then settled near 0.66 VDDL
+* (crystal transient at fast, schematic). Two pairs each see half, so at large swing they carry far less,
+* while the small-signal resistance is about that of the single pair (half the L, twice the count); the
+* crystal then still grows at 0.97 VDDL at fast. Small L: at slow the diodes' exponential law keeps D in
+* range for pA of stray current at GP (one pair of l=10 failed at 1 pA)
+XPR1 D PRM PRM VDD sg13_lv_pmos w=0.15u l=0.75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR2 PRM D D VDD sg13_lv_pmos w=0.15u l=0.75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR3 PRM GP GP VDD sg13_lv_pmos w=0.15u l=0.75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR4 GP PRM PRM VDD sg13_lv_pmos w=0.15u l=0.75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * CI: XA to GP, 13x13 um (0.25 pF): ~95 % of XA reaches GP (GP has ~12 fF). Not bigger: at power-up GP
 * rises with VDD and kicks XA through CI, which the pin element takes time to remove. Bottom plate on the pin
 XCI GP XA cap_cmim w=13u l=13u
@@ -193,6 +200,62 @@ XPB VSS VSS VCMG VCMG sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * SM1-2: VCMG to VCM; stacked, so the few mV between parked VCMG and floating VCM leak little
 XSM1 VCMG SU NSM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ---- amplitude detector: AMP high once v(XA)-v(XB) has passed T7-T1 = 0.75 VDDL ----
+* Threshold from a matched VDDL divider, not from currents or thresholds: eight identical PMOS diodes with
+* their wells on their own sources (no body effect, equal elements), taps T7 = 7/8 and T1 = 1/8 of VDDL.
+* Two PMOS pairs, A (XA against T7) and B (T1 against XB), sum their currents into one NMOS mirror: the
+* output NO rises when tanh((XA-T7)/2nUT) + tanh((T1-XB)/2nUT) > 0, i.e. near the point where
+* XA-XB = T7-T1 whatever the pins' common mode (a common-mode step moves the two terms in opposite ways). It
+* does so only near the differential peaks, for a few us a period; NO pulls the latch node AMPB down and the
+* latch holds AMP high. About 0.03 VDDL of overdrive is needed to move NO enough in one peak, so AMP rises
+* at about 0.78 VDDL (bench startup_amp). SU low resets the latch (AMP low, no current).
+* XDS: VDDL to the divider only while SU is high (minimum: its gate is at VDD when on)
+XDS DT SU VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XE8 T7 T7 DT DT sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE7 T6 T6 T7 T7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE6 T5 T5 T6 T6 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE5 T4 T4 T5 T5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE4 T3 T3 T4 T4 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE3 T2 T2 T3 T3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE2 T1 T1 T2 T2 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE1 VSS VSS T1 T1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* divider elements w=4 l=0.5: a w=1 l=1 divider (fA at 17 mV per element) left the operating point without
+* convergence at slow; ~0.1-1 nA from VDDL when on
+XCT7 T7 VSS cap_cmim w=10u l=10u
+XCT1 T1 VSS cap_cmim w=10u l=10u
+* CT7, CT1 (10x10 um, ~150 fF): the taps are Gohm nodes; without them the input devices' gate capacitance
+* let T7 follow XA by +-13 mV (tt), which moved the threshold
+* tails: two mirror units (2 nA) a pair, off with PB at VDD when SU is low
+XTA1 TA PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTA2 TA PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTB1 TB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTB2 TB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* input pairs: w=1 l=1 (matching), wells on VDD: the body effect raises |VT| and with it the tail nodes; with
+* wells on the tails, TB sat ~0.1 V above its gates (near VSS) at fast and pair B's devices left saturation
+XA1 DQ XA TA VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XA2 NO T7 TA VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB1 NO XB TB VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB2 DQ T1 TB VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror: minimum-L NMOS (highest VT). With long devices (l=2, VT near 0 at ff, 70 C) the diode DQ sat at
+* ~22 mV, below 4 UT, so the mirror gained 1.6 and NO never rose at fast
+XND DQ DQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNO NO DQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* NOP: NO to VSS when off, so that the latch is not set while the bias starts
+XNOP NO SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* latch: S5 (set, minimum L: a l=0.5 device leaked enough at fast to discharge AMPB while PB was still
+* starting after SU rose, a false AMP) pulls AMPB down against S6+S7 (2 nA from PB); H1-H2 hold it once AMP
+* is high; RS resets it when SU is low (H2 then cuts the hold path); CAB couples AMPB to VDD so that a VDD
+* ramp leaves it reset. The latch holds either state at DC: benches start it with .ic or .nodeset
+XS5 AMPB NO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS6 AMPB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS7 AMPB PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRS AMPB SU VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XH1 AMPB AMP NH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCAB VDD AMPB cap_cmim w=4u l=4u
+XH2 NH SU VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIA AMP AMPB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIB AMP AMPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * --- estimated wire loads ---
 * MIM bottom plates (Metal5 to substrate, ~0.007 fF/um2) on the pins; routes to the pins, the coupling

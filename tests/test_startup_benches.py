@@ -14,7 +14,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice")
 W = 2 * math.pi * 32768
 VDD, VDDL = 1.2, 0.15
-PORTS = ".subckt nagtick_startup XA XB SU IB_SU VDD VDDL VSS"
+PORTS = ".subckt nagtick_startup XA XB SU IB_SU AMP VDD VDDL VSS"
 
 
 def run_bench(tmp_path, deck, cell, edit=None):
@@ -65,6 +65,7 @@ RDB XB VSS 2g
 RDD VDD VSS 100meg
 RIB IB_SU VSS 1meg
 RSU SU VSS 1g
+RAMP AMP VSS 1meg
 .ends
 """
 
@@ -105,6 +106,7 @@ RB XB VDD 200g
 CB XB VSS 250f
 RDD VDD VSS 1t
 RDL VDDL VSS 1t
+RAMP AMP VSS 1g
 .ends
 """
 
@@ -129,12 +131,19 @@ def test_off_bench_known_answers(tmp_path):
     assert number(f, "cxb_off_ff") == pytest.approx(250, rel=5e-3)
     assert number(f, "gxa_off_ns") == pytest.approx(1 / 100e9 * 1e9, rel=2e-3)
     assert number(f, "gxb_off_ns") == pytest.approx(1 / 200e9 * 1e9, rel=2e-3)
+    assert abs(number(f, "amp_off_v")) < 1e-6
+
+
+def test_off_bench_reads_amp(tmp_path):
+    # an AMP held at VDD reads VDD: the figure is the pin's level, not a constant
+    f, log = run_bench(tmp_path, "startup_off.sp", OFF.replace("RAMP AMP VSS 1g", "RAMP AMP VDD 1meg"))
+    assert number(f, "amp_off_v") == pytest.approx(VDD, rel=1e-3)
 
 
 def test_off_bench_pins_not_swapped(tmp_path):
     # the same loads on the other pins: every per-pin figure follows its pin
     swapped = (PORTS + "\nRA XB VSS 100g\nCA XB VSS 100f\nRB XA VDD 200g\nCB XA VSS 250f\n"
-               "RDD VDD VSS 1t\nRDL VDDL VSS 1t\n.ends\n")
+               "RDD VDD VSS 1t\nRDL VDDL VSS 1t\nRAMP AMP VSS 1g\n.ends\n")
     f, log = run_bench(tmp_path, "startup_off.sp", swapped)
     la, lb, p = off_expected(100e9, 200e9)
     assert number(f, "leak_xb_pa") == pytest.approx(la, rel=5e-3)
