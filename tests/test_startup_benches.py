@@ -66,6 +66,8 @@ RDD VDD VSS 100meg
 RIB IB_SU VSS 1meg
 RSU SU VSS 1g
 RAMP AMP VSS 1meg
+* an inner node AMPB, which the bench starts with a .nodeset (the detector latch of the real cell)
+RAMPB AMPB VSS 1meg
 .ends
 """
 
