@@ -3,7 +3,7 @@
 settled start-up amplitude with the crystal, and the pins' common mode.
 
 startup_amp.dat holds time and the columns in COLUMNS (ngspice wrdata with wr_singlescale and wr_vecnames).
-Copy d (detector): pins driven with a rising amplitude while SU is high, then SU low (window SU_LOW). Copies l and h: the
+Copy d (detector): SU low in the window SU_LOW, then pins driven with a rising amplitude from DRIVE. Copies l and h: the
 crystal started below and above the settled amplitude.
 
 Printed figures (name = number):
@@ -11,7 +11,7 @@ Printed figures (name = number):
                    where AMP first rises through VDD/2 after SU returns high, over VDDL: the hand-over threshold
   thr_mv           the same in mV
   amp_su_low_v     highest AMP in the SU-low window (after 5 us): the defined low output
-  amp_min_after_v  lowest AMP from one period after its rise until SU falls: the steady level
+  amp_min_after_v  lowest AMP from one period after its rise to the end of the run: the steady level
   growth_l_per_s, growth_h_per_s   envelope growth rate d ln(A)/dt of copies l and h, from a straight-line
                    fit of ln(amplitude) per period, periods SKIP to the end
   amp_l_ratio, amp_h_ratio         their mean amplitudes over the same periods, over VDDL
@@ -35,8 +35,9 @@ import numpy as np
 COLUMNS = ["v(xad)", "v(xbd)", "v(ampd)", "v(sud)", "i(vddd)", "i(vddld)", "v(xal)", "v(xbl)", "i(vdl)",
            "i(vll)", "v(xah)", "v(xbh)", "v(vddld)"]
 T = 1.0 / 32768
-SU_FALL = 3.07e-3            # SU falls here in the deck (1 us edge)
-SU_LOW = (3.08e-3, 3.11e-3)  # the SU-low window: from 9 us after the edge to the end of the run
+SU_LOW = (19e-6, 26e-6)      # SU is low from 15 to 26 us in the deck; 4 us for the block to turn off
+SU_HIGH_AGAIN = 31e-6
+DRIVE = 60e-6                # the drive starts here
 SKIP = 30                    # periods left out after the crystal's start (the kick's common-mode transient)
 TAIL = 20                    # periods for the common mode and the power
 
@@ -67,7 +68,7 @@ def read(path):
 
 def period_amplitudes(t, vd):
     """Half the peak-to-peak of vd in each whole period [k T, (k+1) T): (period start times, amplitudes)."""
-    n = int(np.floor(min(t[-1], SU_FALL) / T + 1e-9))
+    n = int(np.floor(t[-1] / T + 1e-9))
     starts, amps = [], []
     for k in range(n):
         m = (t >= k * T) & (t < (k + 1) * T)
@@ -101,17 +102,18 @@ def measure(cols):
     if vddl <= 0 or vdd <= 0:
         raise MeasureError("supplies not positive")
     amp = cols["v(ampd)"]
-    # detector: AMP low at the start, then its first rise through VDD/2 while SU is high
-    if amp[0] > vdd / 2:
-        raise MeasureError("AMP is high at the start of the run")
-    on = t < SU_FALL
+    # detector: AMP low before the drive starts, then its first rise through VDD/2
+    pre = (t > SU_HIGH_AGAIN) & (t < DRIVE)
+    if pre.sum() < 2 or amp[pre].max() > vdd / 2:
+        raise MeasureError("AMP is high before the drive starts (reset failed or a false rise)")
+    on = t > SU_HIGH_AGAIN
     up = np.nonzero(on[1:] & (amp[1:] > vdd / 2) & (amp[:-1] <= vdd / 2))[0]
     if len(up) == 0:
-        raise MeasureError("AMP never rises while SU is high")
+        raise MeasureError("AMP never rises")
     i = up[0] + 1
     tr = t[i - 1] + (vdd / 2 - amp[i - 1]) * (t[i] - t[i - 1]) / (amp[i] - amp[i - 1])
-    if tr < T:
-        raise MeasureError("AMP rises in the first period: no rising envelope before it")
+    if tr < DRIVE + T:
+        raise MeasureError("AMP rises in the drive's first period: no rising envelope before it")
     w = (t >= tr - T) & (t <= tr)
     vd = cols["v(xad)"] - cols["v(xbd)"]
     thr = (vd[w].max() - vd[w].min()) / 2
@@ -123,7 +125,7 @@ def measure(cols):
     f["amp_su_low_v"] = float(amp[low].max())
     late = (t >= tr + T) & on
     if late.sum() < 2:
-        raise MeasureError("AMP rises less than a period before SU falls")
+        raise MeasureError("AMP rises less than a period before the end of the run")
     f["amp_min_after_v"] = float(amp[late].min())
     # crystal copies
     gl, al = growth(t, cols["v(xal)"] - cols["v(xbl)"])

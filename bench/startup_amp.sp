@@ -3,8 +3,9 @@ nagtick_startup bench, amplitude: hand-over threshold (AMP), settled start-up am
 *   Xd  detector: the pins in the pad fixture (2 pF each to ground, C0 1 pF across), no crystal, driven by a
 *       32.768 kHz current into XA and out of XB whose amplitude rises linearly over the run, so the pins'
 *       differential amplitude rises from about 0.6 to about 1.0 VDDL (the block's own pin load sets the
-*       exact value; the script reads the amplitude from the pins). SU is high from the operating point,
-*       which starts AMP low, then falls at 3.07 ms, after the ramp (the figures of the SU-low window).
+*       exact value; the script reads the amplitude from the pins). SU is low from 10 to 30 us, which resets
+*       AMP (the latch holds either state at the operating point) and gives the SU-low figures; the drive
+*       starts at 60 us.
 *   Xl, Xh  the crystal (Rs 36 kohm, Ls 12.24 kH, Cs 1.927 fF, C0 1 pF, 2 pF pads) started at about 0.85 and
 *       1.05 VDDL: a source in series with Cs holds the start charge through the operating point and steps
 *       to 0 V in 1 ns at t = 0 (a start at an extremum, motional current 0).
@@ -34,8 +35,9 @@ Ibl ibl 0 dc 4n
 Rbl ibl 0 10g
 Ibh ibh 0 dc 4n
 Rbh ibh 0 10g
-* SU of the detector copy through 10 kohm: high, low from 3.07 ms to the end
-Vsu sus 0 dc {vdd} pwl(0 {vdd} 3.07m {vdd} 3.071m 0)
+* SU of the detector copy through 10 kohm: high, falling over 10-15 us, low, rising over 26-31 us (1 us
+* edges stopped the tt run on "timestep too small" at the SU inverter)
+Vsu sus 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 15u 0 26u 0 31u {vdd})
 Rsu sus sud 10k
 
 * ---- detector copy: pad fixture and a rising drive ----
@@ -43,9 +45,9 @@ C0d xad xbd 1p
 Cpad xad 0 2p
 Cpbd xbd 0 2p
 * 4.5e-7 S: about w times the 2.2 pF the differential sees (C0, the pads in series, the block's inputs).
-* A cosine current from t = 0 (none at the operating point, full after 1 us): the pins' voltage, its integral, starts as a
+* A cosine current from 60 us (none before, full 1 us later): the pins' voltage, its integral, starts as a
 * sine with no step in its mean
-Bdrv xbd xad i = 4.5e-7*{vddl}*(0.6 + 0.4*min(time/3.0517578125e-3, 1))*cos(2*pi*32768*time)*min(time/1u, 1)
+Bdrv xbd xad i = 4.5e-7*{vddl}*(0.6 + 0.4*max(time-60u, 0)/3.05m)*cos(2*pi*32768*time)*min(max(time-60u, 0)/1u, 1)
 
 * ---- crystal copies ----
 * vk = 1076 V per volt of differential amplitude: v(Cs) at an extremum, A*(C0 + Cpad/2 + Cblock)/Cs
@@ -73,7 +75,7 @@ Xxh xah xbh xtal_kick vk={1076*1.05*vddl}
 * no transient fallback for an operating point that fails: such a run must stop with an error
 optran 1 1 1 0 0 0
 save v(xad) v(xbd) v(ampd) v(sud) i(vddd) i(vddld) v(xal) v(xbl) i(vdl) i(vll) v(xah) v(xbh) v(vddld)
-* 100 periods of rising drive, then 60 us with SU low; step at most T/64 (tstep sets the limit; with an
+* 60 us, then 100 periods of rising drive; step at most T/64 (tstep sets the limit; with an
 * explicit tmax of the same value the operating point failed at tt)
 tran 476.837158203125n 3.11m
 let npts = length(time)

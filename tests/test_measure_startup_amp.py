@@ -19,21 +19,22 @@ VDD, VDDL = 1.2, 0.15
 
 def record(thr=0.78, gl=4.0, gh=-6.0, al=0.85, ah=1.05, off_l=(-2.0, 1.0), off_h=(-1.0, -4.0),
            amp_drop=False, amp_never=False, su_low_amp=0.0, p_l=30e-9):
-    """Copy d: differential amplitude rising linearly 0.6 -> 1.0 VDDL over 100 periods, AMP rising at the
+    """Copy d: from DRIVE, differential amplitude rising linearly 0.6 -> 1.0 VDDL over 100 periods, AMP rising at the
     first sample past the peak where the amplitude reaches thr; copies l and h: amplitude al, ah (x VDDL)
     growing as exp(g t); off_*: each pin's mean offset from VDDL/2 in mV."""
     t = np.arange(0, 3.11e-3, T / 128)
-    env = VDDL * (0.6 + 0.4 * np.minimum(t / (100 * T), 1))
-    vd = env * np.sin(W * t)
+    td = np.maximum(t - m.DRIVE, 0)
+    env = VDDL * (0.6 + 0.4 * td / (100 * T)) * (t > m.DRIVE)
+    vd = env * np.sin(W * td)
     xad, xbd = VDDL / 2 + vd / 2, VDDL / 2 - vd / 2
-    su = np.where(t < m.SU_FALL, VDD, 0.0)
+    su = np.where((t > m.SU_LOW[0] - 4e-6) & (t < m.SU_HIGH_AGAIN - 1e-6), 0.0, VDD)
     amp = np.zeros_like(t)
     if not amp_never:
         # first positive peak (sin = 1 at t = (k + 1/4) T) whose envelope passes thr * VDDL
         k = np.arange(0, 100)
-        peaks = (k + 0.25) * T
-        kp = peaks[np.nonzero(VDDL * (0.6 + 0.4 * peaks / (100 * T)) >= thr * VDDL)[0][0]]
-        amp = np.where((t > kp + T / 16) & (t < m.SU_FALL), VDD, 0.0)
+        peaks = m.DRIVE + (k + 0.25) * T
+        kp = peaks[np.nonzero(VDDL * (0.6 + 0.4 * (peaks - m.DRIVE) / (100 * T)) >= thr * VDDL)[0][0]]
+        amp = np.where(t > kp + T / 16, VDD, 0.0)
         if amp_drop:
             amp[(t > kp + 10 * T) & (t < kp + 10.5 * T)] = 0.0
     amp[(t > m.SU_LOW[0]) & (t < m.SU_LOW[1])] = su_low_amp
@@ -61,8 +62,9 @@ def write(tmp_path, cols, drop=None):
 
 def test_known_answers():
     f = m.measure(record())
-    # the first peak at or above 0.78 VDDL: within one period's rise of the envelope (0.004 VDDL)
-    assert 0.78 <= f["thr_ratio"] < 0.785
+    # the first peak at or above 0.78 VDDL, less the half period of envelope rise that the valley before it
+    # lags (peak-to-peak over a period), within one period's rise (0.004 VDDL)
+    assert 0.777 <= f["thr_ratio"] < 0.785
     assert f["thr_mv"] == pytest.approx(1e3 * VDDL * f["thr_ratio"])
     # growth d ln A/dt read back
     assert f["growth_l_per_s"] == pytest.approx(4.0, rel=0.02)
@@ -99,6 +101,13 @@ def test_worst_common_mode_in_both_orders():
 def test_growth_that_does_not_fall_with_amplitude_fails():
     with pytest.raises(m.MeasureError):
         m.measure(record(gl=-6.0, gh=4.0))
+
+
+def test_amp_high_before_the_drive_fails():
+    cols = record()
+    cols["v(ampd)"][(cols["time"] > 40e-6) & (cols["time"] < 50e-6)] = VDD
+    with pytest.raises(m.MeasureError):
+        m.measure(cols)
 
 
 def test_amp_never_rising_fails():
