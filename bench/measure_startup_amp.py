@@ -3,8 +3,8 @@
 settled start-up amplitude with the crystal, and the pins' common mode.
 
 startup_amp.dat holds time and the columns in COLUMNS (ngspice wrdata with wr_singlescale and wr_vecnames).
-Copy d (detector): SU low in the window SU_LOW, then pins driven with a rising amplitude from DRIVE. Copies l and h: the
-crystal started below and above the settled amplitude.
+Copy d (detector): SU low in the window SU_LOW (supplies up), SU high from SU_HIGH_AGAIN, pins driven with a rising
+amplitude from DRIVE. Copies l and h: the crystal started below and above the settled amplitude.
 
 Printed figures (name = number):
   thr_ratio        differential pin amplitude (half the peak-to-peak of v(XA)-v(XB)) over the period that ends
@@ -35,10 +35,11 @@ import numpy as np
 COLUMNS = ["v(xad)", "v(xbd)", "v(ampd)", "v(sud)", "i(vddd)", "i(vddld)", "v(xal)", "v(xbl)", "i(vdl)",
            "i(vll)", "v(xah)", "v(xbh)", "v(vddld)"]
 T = 1.0 / 32768
-SU_LOW = (19e-6, 26e-6)      # SU is low from 15 to 26 us in the deck; 4 us for the block to turn off
-SU_HIGH_AGAIN = 31e-6
-DRIVE = 60e-6                # the drive starts here
-SKIP = 30                    # periods left out after the crystal's start (the kick's common-mode transient)
+SU_LOW = (12e-6, 20e-6)      # the deck's supplies are up at 10 us; SU is low until 20 us
+SU_HIGH_AGAIN = 21e-6        # SU has risen (20 to 20.1 us)
+DRIVE = 3e-3                 # the drive starts here
+SKIP = 100                   # periods from t = 0 left out (power-up and the crystal's start at 20 us: the
+                             # pins' common mode settles over about 3 ms)
 TAIL = 20                    # periods for the common mode and the power
 
 

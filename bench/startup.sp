@@ -10,7 +10,9 @@ nagtick_startup bench, start-up on: pin impedance, operating point, start-up fro
 *   bias_settle_ms  same ramp: last time the VDD current is more than 10 % off its operating point
 *                 (both print 'transient_stopped_early', not a number, if the run ends before 20 ms)
 * The settled amplitude, the hand-over threshold (AMP) and the common mode with the crystal are in bench
-* startup_amp. The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
+* startup_amp. IB_SU is an ideal 4 nA sink (the core's bias tree sinks 4 nA; its thick-oxide tree reads
+* 3.88-3.98 nA over the corners). The models, corner, temperature, .param vdd and vddl and the cell come from
+* signoff.
 
 Xsu xa xb su ibsu amp vdd vddl 0 nagtick_startup
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -210,13 +210,19 @@ XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 * does so only near the differential peaks, for a few us a period; NO pulls the latch node AMPB down and the
 * latch holds AMP high. About 0.03 VDDL of overdrive is needed to move NO enough in one peak, so AMP rises
 * at about 0.78 VDDL (bench startup_amp). SU low resets the latch (AMP low, no current).
-* XDS: VDDL to the divider only while SU is high (minimum: its gate is at VDD when on)
-XDS DT SU VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XE8 T7 T7 DT DT sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Divider: its top on VDDL, its halves joined by DM1-DM2 only while SU is high. With SU low the upper taps
+* rest at VDDL and the lower ones at VSS (no path between them: no current), so when SU rises the taps start
+* with T7-T1 = VDDL, above the working 0.75 VDDL, and the threshold can only fall towards its value as the
+* taps settle (tens of us). With the whole divider switched from VDDL both taps fell to VSS when off, T7-T1
+* started at 0 and AMP rose with SU at fast (startup_amp, fast, schematic)
+XE8 T7 T7 VDDL VDDL sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE7 T6 T6 T7 T7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE6 T5 T5 T6 T6 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE5 T4 T4 T5 T5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE4 T3 T3 T4 T4 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* DM1-2: minimum NMOS, stacked (VDDL across them when off); on, they are a few kohm against the elements' Mohm
+XDM1 T4 SU NDM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDM2 NDM SU T4X VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XE4 T3 T3 T4X T4X sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE3 T2 T2 T3 T3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE2 T1 T1 T2 T2 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE1 VSS VSS T1 T1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

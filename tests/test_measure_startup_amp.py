@@ -22,7 +22,7 @@ def record(thr=0.78, gl=4.0, gh=-6.0, al=0.85, ah=1.05, off_l=(-2.0, 1.0), off_h
     """Copy d: from DRIVE, differential amplitude rising linearly 0.6 -> 1.0 VDDL over 100 periods, AMP rising at the
     first sample past the peak where the amplitude reaches thr; copies l and h: amplitude al, ah (x VDDL)
     growing as exp(g t); off_*: each pin's mean offset from VDDL/2 in mV."""
-    t = np.arange(0, 3.11e-3, T / 128)
+    t = np.arange(0, m.DRIVE + 100 * T + 10e-6, T / 128)
     td = np.maximum(t - m.DRIVE, 0)
     env = VDDL * (0.6 + 0.4 * td / (100 * T)) * (t > m.DRIVE)
     vd = env * np.sin(W * td)
