@@ -9,8 +9,9 @@ nagtick_startup bench, amplitude: hand-over threshold (AMP), settled start-up am
 *       from about 0.7 to about 1.1 VDDL (the block's own pin load sets the exact value; the script reads
 *       the amplitude from the pins).
 *   Xl, Xh  the crystal (Rs 36 kohm, Ls 12.24 kH, Cs 1.927 fF, C0 1 pF, 2 pF pads) started at about 0.85 and
-*       1.05 VDDL at 20 us: a source in series with Cs holds the start charge from the operating point and
-*       steps to 0 V in 1 ns (a start at an extremum, motional current 0). SU high from power-up.
+*       1.05 VDDL at 20 us: a source in series with Cs steps from 0 V to vk in 1 ns and stays there, which is
+*       the crystal at rest started with -vk on Cs (a start at an extremum, motional current 0). SU high from
+*       power-up.
 * IB_SU: an ideal 4 nA sink with a 10 mV compliance edge (below).
 * bench/measure_startup_amp.py reads startup_amp.dat and prints the figures (see its docstring).
 * The models, corner, temperature, .param vdd and vddl and the cell come from signoff.
@@ -56,7 +57,7 @@ Bdrv xbd xad i = 4.5e-7*{vddl}*(0.6 + 0.4*max(time-3m, 0)/3.05m)*cos(2*pi*32768*
 Rs XA m1 36k
 Ls m1 m2 12239.69899
 Cs m2 mk 1.927390242e-15
-Vk mk XB pwl(0 {vk} 20u {vk} 20.001u 0)
+Vk mk XB pwl(0 0 20u 0 20.001u {vk})
 C0 XA XB 1p
 Cpa XA 0 2p
 Cpb XB 0 2p
@@ -65,12 +66,14 @@ Xxl xal xbl xtal_kick vk={1076*0.85*vddl}
 Xxh xah xbh xtal_kick vk={1076*1.05*vddl}
 
 * Why a start from power-up: with the supplies up the operating point of the three copies failed at slow
-* (gmin and source stepping both) and, after a change of the bias sink alone, at tt: the amplifier's gate
-* GP is held at DC only by its pseudo-resistor (fA at slow), and 0.1 pS from every node (gshunt) moved the
-* crystal copies' growth by 24/s at tt, so no shunt aid is used. From 0 V the operating point is trivial
-* and the latch starts reset (its capacitor to VDD). Trapezoidal integration (Gear damps the crystal); no
-* rshunt, so the crystal is written out here rather than taken from bench/xtal.sp (its cancelling
-* resistors assume rshunt=1e13)
+* and tt (Newton alone never converges for this block; gmin stepping then fails, or lands on either latch
+* state whatever the nodeset): the amplifier's gate GP is held at DC only by its pseudo-resistor (fA at
+* slow), and 0.1 pS from every node (gshunt) moved the crystal copies' growth by 24/s at tt, so no shunt
+* aid is used. Unpowered, every node is at 0 V and Newton converges at once at every corner. The crystal's
+* start source is 0 V at the operating point: holding 137-177 V across Cs there made even the unpowered
+* operating point fail (gmin stepping loads that node and drives its current into XB).
+* Trapezoidal integration (Gear damps the crystal); no rshunt, so the crystal is written out here rather
+* than taken from bench/xtal.sp (its cancelling resistors assume rshunt=1e13)
 .option method=trap reltol=1e-4
 
 .control

@@ -210,28 +210,33 @@ XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 * does so only near the differential peaks, for a few us a period; NO pulls the latch node AMPB down and the
 * latch holds AMP high. About 0.03 VDDL of overdrive is needed to move NO enough in one peak, so AMP rises
 * at about 0.78 VDDL (bench startup_amp). SU low resets the latch (AMP low, no current).
-* Divider: its top on VDDL, its halves joined by DM1-DM2 only while SU is high. With SU low the upper taps
-* rest at VDDL and the lower ones at VSS (no path between them: no current), so when SU rises the taps start
-* with T7-T1 = VDDL, above the working 0.75 VDDL, and the threshold can only fall towards its value as the
-* taps settle (tens of us). With the whole divider switched from VDDL both taps fell to VSS when off, T7-T1
-* started at 0 and AMP rose with SU at fast (startup_amp, fast, schematic)
-XE8 T7 T7 VDDL VDDL sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* XDS: VDDL to the divider only while SU is high (minimum: its gate is at VDD when on)
+XDS DT SU VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XE8 T7 T7 DT DT sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE7 T6 T6 T7 T7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE6 T5 T5 T6 T6 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE5 T4 T4 T5 T5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* DM1-2: minimum NMOS, stacked (VDDL across them when off); on, they are a few kohm against the elements' Mohm
-XDM1 T4 SU NDM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDM2 NDM SU T4X VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XE4 T3 T3 T4X T4X sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XE4 T3 T3 T4 T4 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE3 T2 T2 T3 T3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE2 T1 T1 T2 T2 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XE1 VSS VSS T1 T1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * divider elements w=4 l=0.5: a w=1 l=1 divider (fA at 17 mV per element) left the operating point without
 * convergence at slow; ~0.1-1 nA from VDDL when on
-XCT7 T7 VSS cap_cmim w=10u l=10u
-XCT1 T1 VSS cap_cmim w=10u l=10u
-* CT7, CT1 (10x10 um, ~150 fF): the taps are Gohm nodes; without them the input devices' gate capacitance
-* let T7 follow XA by +-13 mV (tt), which moved the threshold
+* CD8-CD1: a matched capacitive ladder beside the divider, 8x8 um (~0.1 pF) each, bottom plates on the lower
+* node. The elements run in deep subthreshold at 17 mV each, so the divider alone settles in ~10 us at fast
+* but ~1 ms at slow: after SU rose the taps sat near VSS together (T7-T1 about 0) and the comparator's output
+* NO reached 0.31 V with the pins at rest (startup_amp, slow, schematic), a false AMP in waiting. The ladder
+* divides VDDL's step as XDS closes (and a VDDL ramp) at once, as the divider does at DC; the taps' ~6 fF to
+* VSS each moves them together (a common shift, which the comparator rejects). The ladder also holds the taps
+* against the input devices' gate capacitance at 32.768 kHz (each tap sees ~0.2 pF)
+XCD8 DT T7 cap_cmim w=8u l=8u
+XCD7 T7 T6 cap_cmim w=8u l=8u
+XCD6 T6 T5 cap_cmim w=8u l=8u
+XCD5 T5 T4 cap_cmim w=8u l=8u
+XCD4 T4 T3 cap_cmim w=8u l=8u
+XCD3 T3 T2 cap_cmim w=8u l=8u
+XCD2 T2 T1 cap_cmim w=8u l=8u
+XCD1 T1 VSS cap_cmim w=8u l=8u
 * tails: two mirror units (2 nA) a pair, off with PB at VDD when SU is low
 XTA1 TA PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTA2 TA PB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
