@@ -3,14 +3,15 @@
 settled start-up amplitude with the crystal, and the pins' common mode.
 
 startup_amp.dat holds time and the columns in COLUMNS (ngspice wrdata with wr_singlescale and wr_vecnames).
-Copy d (detector): SU low in the window SU_LOW (supplies up), SU high from SU_HIGH_AGAIN, pins driven with a rising
-amplitude from DRIVE. Copies l and h: the crystal started below and above the settled amplitude.
+Copy d (detector): SU high from SU_HIGH (power-up), the pins' differential amplitude rising, below the threshold until
+DRIVE, SU low in the window SU_LOW at the end (hand-over). Copies l and h: the crystal started below and above the settled amplitude.
 
 Printed figures (name = number):
   thr_ratio        differential pin amplitude (half the peak-to-peak of v(XA)-v(XB)) over the period that ends
                    where AMP first rises through VDD/2 after SU returns high, over VDDL: the hand-over threshold
   thr_mv           the same in mV
-  amp_su_low_v     highest AMP in the SU-low window (after 5 us): the defined low output
+  d_offset_mv      mean of v(XA)-v(XB) of copy d over the period before DRIVE: how far its pins have settled
+  amp_su_low_v     highest AMP in the SU-low window (from 5 us after SU falls): the latch reset, a defined low
   amp_min_after_v  lowest AMP from one period after its rise to the end of the run: the steady level
   growth_l_per_s, growth_h_per_s   envelope growth rate d ln(A)/dt of copies l and h, from a straight-line
                    fit of ln(amplitude) per period, periods SKIP to the end
@@ -35,9 +36,9 @@ import numpy as np
 COLUMNS = ["v(xad)", "v(xbd)", "v(ampd)", "v(sud)", "i(vddd)", "i(vddld)", "v(xal)", "v(xbl)", "i(vdl)",
            "i(vll)", "v(xah)", "v(xbh)", "v(vddld)"]
 T = 1.0 / 32768
-SU_LOW = (12e-6, 20e-6)      # the deck's supplies are up at 10 us; SU is low until 20 us
-SU_HIGH_AGAIN = 21e-6        # SU has risen (20 to 20.1 us)
-DRIVE = 3e-3                 # the drive starts here
+SU_HIGH = 21e-6              # the deck's supplies are up at 10 us, SU rises at 20 us
+SU_LOW = (6.075e-3, 6.09e-3)  # SU falls at 6.07 ms (in 100 ns); 5 us for the latch to reset
+DRIVE = 2.5e-3               # AMP must be low until here (copy d's envelope is below 0.7 VDDL until then)
 SKIP = 100                   # periods from t = 0 left out (power-up and the crystal's start at 20 us: the
                              # pins' common mode settles over about 3 ms)
 TAIL = 20                    # periods for the common mode and the power
@@ -104,10 +105,10 @@ def measure(cols):
         raise MeasureError("supplies not positive")
     amp = cols["v(ampd)"]
     # detector: AMP low before the drive starts, then its first rise through VDD/2
-    pre = (t > SU_HIGH_AGAIN) & (t < DRIVE)
+    pre = (t > SU_HIGH) & (t < DRIVE)
     if pre.sum() < 2 or amp[pre].max() > vdd / 2:
         raise MeasureError("AMP is high before the drive starts (reset failed or a false rise)")
-    on = t > SU_HIGH_AGAIN
+    on = (t > SU_HIGH) & (t < SU_LOW[0] - 5e-6)
     up = np.nonzero(on[1:] & (amp[1:] > vdd / 2) & (amp[:-1] <= vdd / 2))[0]
     if len(up) == 0:
         raise MeasureError("AMP never rises")
@@ -117,6 +118,8 @@ def measure(cols):
         raise MeasureError("AMP rises in the drive's first period: no rising envelope before it")
     w = (t >= tr - T) & (t <= tr)
     vd = cols["v(xad)"] - cols["v(xbd)"]
+    before = (t >= DRIVE - T) & (t < DRIVE)
+    f["d_offset_mv"] = 1e3 * float(np.mean(vd[before]))
     thr = (vd[w].max() - vd[w].min()) / 2
     f["thr_ratio"] = thr / vddl
     f["thr_mv"] = 1e3 * thr

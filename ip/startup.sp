@@ -17,12 +17,12 @@
 * On (SU high): the PMOS MPG (gate GP, fed from XA through CI) drives D; D reaches XB through CO. GP is
 * self-biased from D through an anti-parallel pseudo-resistor, the NMOS load is a cascoded mirror of the
 * bias (10 nA). Each pin goes to VCM through an NMOS element (MB) whose gate follows its pin by
-* k = CK/(CK+CG) = 0.64, about n/2: the element's current is then an odd function of the pin swing
-* (2*IF*sinh(dv/2UT)), so it does not rectify and the pins' DC does not move with amplitude. A weak NMOS
-* element across the pins (CL) and D's swing limit the amplitude (see bench startup_amp for the settled
-* amplitude at each corner; the pins' common mode and each pin's mean are printed there too).
+* k = CK/(CK+CG) = 0.58, about n/2: the element's current is then an odd function of the pin swing
+* (2*IF*sinh(dv/2UT)), so it does not rectify and the pins' DC does not move with amplitude. These
+* elements and D's swing limit the amplitude (see bench startup_amp for the settled amplitude at each
+* corner; the pins' common mode and each pin's mean are printed there too).
 * VCM ~ UT*ln(14) from a source follower on VDDL (PTAT, like VDDL/2 at the corners).
-* Off (SU low): bias, amplifier, VCM generator, pin elements and clamp have no current; CO is cut from D by
+* Off (SU low): bias, amplifier, VCM generator and pin elements have no current; CO is cut from D by
 * a PMOS switch; the pin elements' far side (VCM) floats at the pins' own common mode, cut from the VCM
 * generator by a switch whose far side is parked at VDDL/2 by a PMOS divider. Only gate-tracking caps and
 * off devices touch the pins.
@@ -122,9 +122,12 @@ XBA1 XA GBA NBA1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 XBA2 NBA1 GBA NBA2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XBA3 NBA2 GBA NBA3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XBA4 NBA3 GBA VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* CKA 9.5x9.5 um (135 fF) over CGA 7x7 um (74 fF) + ~3 fF of gate: k = 0.64 = n/2 of a min-L NMOS
+* CKA 9.5x9.5 um (135 fF) over CGA 8x8 um (96 fF) + ~3 fF of gate: k = 0.58. With k = 0.64 (CGA 7x7 um)
+* the elements rectified: both pins' means sat 3-9 mV below VCM at 0.9-1.0 VDDL (crystal transient with an
+* ideal VCM and no clamp, tt and fast, schematic); with k = 0.58 they sit within 1.3 mV of it, and
+* k = 0.70 (6x6 um) doubled the error: the effective n of the 4-stack is about 2k = 1.16
 XCKA GBA XA cap_cmim w=9.5u l=9.5u
-XCGA GBA VSS cap_cmim w=7u l=7u
+XCGA GBA VSS cap_cmim w=8u l=8u
 * GA1-8: DC path VR -> GBA, 8-stack of w=0.3 on VRR: 0.8-4 nS, below w*(CK+CG) = 43 nS at 32.768 kHz, so k
 * holds at the oscillation; GBA still follows VR within ~0.3 ms
 XGA1 GBA VRR NGA1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -144,7 +147,7 @@ XBB2 NBB1 GBB NBB2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 XBB3 NBB2 GBB NBB3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XBB4 NBB3 GBB VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCKB GBB XB cap_cmim w=9.5u l=9.5u
-XCGB GBB VSS cap_cmim w=7u l=7u
+XCGB GBB VSS cap_cmim w=8u l=8u
 XGB1 GBB VRR NGB1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGB2 NGB1 VRR NGB2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XGB3 NGB2 VRR NGB3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -155,18 +158,12 @@ XGB7 NGB6 VRR NGB7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XGB8 NGB7 VRR VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPDB GBB SUB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ---- amplitude clamp across the pins ----
-* CL1-8: 8-stack of w=0.6 min-L devices on VR (the W/L of two w=0.15 devices in series, matched like BA):
-* ~6 nS small-signal (costs ~35 kohm of Re Z), odd in XA-XB so it does not rectify, 2*IF*sinh(v/UT) at large
-* swing: start-up settles at ~100-200 mV differential. Stacked: when off it leaks less
-XCL1 XA VR NCL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL2 NCL1 VR NCL2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL3 NCL2 VR NCL3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL4 NCL3 VR NCL4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL5 NCL4 VR NCL5 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL6 NCL5 VR NCL6 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL7 NCL6 VR NCL7 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCL8 NCL7 VR XB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* ---- no clamp across the pins ----
+* An 8-stack NMOS across XA-XB on VR (~6 nS) limited the amplitude here before. Its gate is fixed, so with
+* the swings the Pierce gives (XB's 30 % larger than XA's: the amplifier drives XB) it conducted more from
+* XA to XB than back and split the pins' means: XA 12 mV low, XB 5 mV high at fast (crystal transient,
+* schematic), 17 mV of differential offset that moved the hand-over threshold by 0.1 VDDL. The pin elements
+* (odd in each pin's own swing) and D's swing limit the amplitude now: it settles higher (bench startup_amp)
 
 * ---- VCM generator: follower NF (14 units, drain on VDDL) over sink NK (1 unit), one gate VGV ----
 * equal current in both at equal VDS (VCM ~ VDDL/2 leaves ~75 mV on each): VCM ~ UT*ln(14), PTAT; with the
@@ -212,16 +209,17 @@ XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 * at about 0.78 VDDL (bench startup_amp). SU low resets the latch (AMP low, no current).
 * XDS: VDDL to the divider only while SU is high (minimum: its gate is at VDD when on)
 XDS DT SU VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XE8 T7 T7 DT DT sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE7 T6 T6 T7 T7 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE6 T5 T5 T6 T6 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE5 T4 T4 T5 T5 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE4 T3 T3 T4 T4 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE3 T2 T2 T3 T3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE2 T1 T1 T2 T2 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE1 VSS VSS T1 T1 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* divider elements w=4 l=0.5: a w=1 l=1 divider (fA at 17 mV per element) left the operating point without
-* convergence at slow; ~0.1-1 nA from VDDL when on
+XE8 T7 T7 DT DT sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE7 T6 T6 T7 T7 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE6 T5 T5 T6 T6 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE5 T4 T4 T5 T5 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE4 T3 T3 T4 T4 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE3 T2 T2 T3 T3 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE2 T1 T1 T2 T2 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XE1 VSS VSS T1 T1 sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* divider elements w=8 l=0.13 (W/L 62): 3 pA / 90 pA / 3.3 nA from VDDL at slow / tt / fast when on. Each
+* runs at 17 mV, deep in subthreshold; with w=4 l=0.5 the divider carried 0.4 pA at slow, its taps were
+* held by fA and the powered operating point failed at slow (bench startup; a w=1 l=1 divider carried fA)
 * CD8-CD1: a matched capacitive ladder beside the divider, 8x8 um (~0.1 pF) each, bottom plates on the lower
 * node. The elements run in deep subthreshold at 17 mV each, so the divider alone settles in ~10 us at fast
 * but ~1 ms at slow: after SU rose the taps sat near VSS together (T7-T1 about 0) and the comparator's output

@@ -22,19 +22,19 @@ def record(thr=0.78, gl=4.0, gh=-6.0, al=0.85, ah=1.05, off_l=(-2.0, 1.0), off_h
     """Copy d: from DRIVE, differential amplitude rising linearly 0.6 -> 1.0 VDDL over 100 periods, AMP rising at the
     first sample past the peak where the amplitude reaches thr; copies l and h: amplitude al, ah (x VDDL)
     growing as exp(g t); off_*: each pin's mean offset from VDDL/2 in mV."""
-    t = np.arange(0, m.DRIVE + 100 * T + 10e-6, T / 128)
+    t = np.arange(0, m.SU_LOW[1] + 1e-6, T / 128)
     td = np.maximum(t - m.DRIVE, 0)
     env = VDDL * (0.6 + 0.4 * td / (100 * T)) * (t > m.DRIVE)
     vd = env * np.sin(W * td)
     xad, xbd = VDDL / 2 + vd / 2, VDDL / 2 - vd / 2
-    su = np.where((t > m.SU_LOW[0] - 4e-6) & (t < m.SU_HIGH_AGAIN - 1e-6), 0.0, VDD)
+    su = np.where((t < m.SU_HIGH - 2e-6) | (t > m.SU_LOW[0] - 5e-6), 0.0, VDD)
     amp = np.zeros_like(t)
     if not amp_never:
         # first positive peak (sin = 1 at t = (k + 1/4) T) whose envelope passes thr * VDDL
         k = np.arange(0, 100)
         peaks = m.DRIVE + (k + 0.25) * T
         kp = peaks[np.nonzero(VDDL * (0.6 + 0.4 * (peaks - m.DRIVE) / (100 * T)) >= thr * VDDL)[0][0]]
-        amp = np.where(t > kp + T / 16, VDD, 0.0)
+        amp = np.where((t > kp + T / 16) & (t < m.SU_LOW[0] - 4e-6), VDD, 0.0)
         if amp_drop:
             amp[(t > kp + 10 * T) & (t < kp + 10.5 * T)] = 0.0
     amp[(t > m.SU_LOW[0]) & (t < m.SU_LOW[1])] = su_low_amp
@@ -81,6 +81,17 @@ def test_known_answers():
     assert f["amp_su_low_v"] == 0.0
     assert f["amp_min_after_v"] == pytest.approx(VDD)
     assert f["p_on_nw"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_detector_offset_before_the_drive():
+    # copy d's mean differential in the period before DRIVE, with its sign; the synthetic pins have none
+    assert abs(m.measure(record())["d_offset_mv"]) < 1e-6
+    cols = record()
+    cols["v(xad)"] = cols["v(xad)"] + 2e-3 * (cols["time"] < m.DRIVE)
+    assert m.measure(cols)["d_offset_mv"] == pytest.approx(2.0, abs=1e-6)
+    cols = record()
+    cols["v(xbd)"] = cols["v(xbd)"] + 3e-3 * (cols["time"] < m.DRIVE)
+    assert m.measure(cols)["d_offset_mv"] == pytest.approx(-3.0, abs=1e-6)
 
 
 def test_threshold_resolves_a_factor():
