@@ -29,9 +29,13 @@ Vlh vlh 0 dc 0 pwl(0 0 10u {vddl})
 Rsul vdl sul 10k
 Rsuh vdh suh 10k
 * SU of the detector copy through 10 kohm: low through power-up, rising at 20 us in 100 ns (the start as the
-* sequencer gives it with the supplies up), falling at 6.07 ms in 100 ns (hand-over). (With SU following the
-* VDD ramp the slow run stopped on 'timestep too small' at AMP at 8.4 us, in the ramp)
-Vsu sus 0 dc 0 pwl(0 0 20u 0 20.1u {vdd} 6.07m {vdd} 6.0701m 0)
+* sequencer gives it with the supplies up), falling at 6.07 ms in 10 ns (hand-over, a flip-flop's edge).
+* (With SU following the VDD ramp the slow run stopped on 'timestep too small' at AMP at 8.4 us, in the ramp.
+* A 100 ns fall stopped the slow run the same way at SUB, 30 ns into the edge; 10 ns and 1 us falls ran.
+* Before that edge SUB, the inverter's stack node, AMPB and NH alternate sign at successive steps and the VDD
+* current with them (-49 / -10 nA): trapezoidal ringing on nodes held at a rail through on devices with fF,
+* kicked through gate capacitance by D's and the pins' swing. Not mended in the block yet)
+Vsu sus 0 dc 0 pwl(0 0 20u 0 20.1u {vdd} 6.07m {vdd} 6.07001m 0)
 Rsu sus sud 10k
 * IB_SU of each copy: an ideal 4 nA sink (the core's bias tree sinks 4 nA; its thick-oxide tree reads
 * 3.88-3.98 nA) with a compliance edge, i = 4 nA * tanh(v/50 mV), and 10 fF of wire: while the block's

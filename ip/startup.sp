@@ -3,8 +3,8 @@
 * Ports: XA, XB crystal pins; SU start-up enable (VDD logic, high = on); IB_SU bias input (the core sinks
 * 4 nA from it); AMP amplitude flag (VDD logic, to the sequencer); VDD 1.08-1.32 V; VDDL 0.135-0.165 V; VSS.
 * AMP: low while SU is low; with SU high it rises once the differential pin amplitude passes the hand-over
-* threshold, about 0.78 VDDL on a rising envelope (0.78 / 0.77 / 0.78 at tt / slow / fast, bench
-* startup_amp, schematic; see the detector below), and stays high until SU falls.
+* threshold, about 0.8 VDDL on a rising envelope with the crystal (0.799 / 0.757 / 0.807 at tt / slow / fast,
+* bench startup_amp, schematic; see the detector below), and stays high until SU falls.
 *
 * Choice: an amplifier fed from VDD and AC-coupled to the pins, the pins biased to VDDL/2, rather than an
 * inverter fed from VDDL. Reasons:
@@ -206,7 +206,9 @@ XSM2 NSM SU VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 * XA-XB = T7-T1 whatever the pins' common mode (a common-mode step moves the two terms in opposite ways). It
 * does so only near the differential peaks, for a few us a period; NO pulls the latch node AMPB down and the
 * latch holds AMP high. About 0.03 VDDL of overdrive is needed to move NO enough in one peak, so AMP rises
-* at about 0.78 VDDL (bench startup_amp). SU low resets the latch (AMP low, no current).
+* at about 0.78 VDDL with ideal, equal and opposite pin swings (tt, fast, schematic); with the crystal the
+* pins' unequal swings and small DC split give 0.76-0.81 (bench startup_amp). SU low resets the latch (AMP
+* low, no current).
 * XDS: VDDL to the divider only while SU is high (minimum: its gate is at VDD when on)
 XDS DT SU VDDL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XE8 T7 T7 DT DT sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
