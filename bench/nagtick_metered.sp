@@ -10,8 +10,8 @@ Vm_su VDD VDD_SU 0
 Vm_pg VDD VDD_PG 0
 Vm_seq VDD VDD_SEQ 0
 Xcore XA XB CLKS IB_PG IB_SU IBIAS EN VDD_CORE VSS nagtick_core
-Xsu XA XB SU IB_SU VDD_SU VDDL VSS nagtick_startup
+Xsu XA XB SU IB_SU AMP VDD_SU VDDL VSS nagtick_startup
 Xpg FIRE_V FIRE_P GV GP IB_PG VDD_PG VSS nagtick_pg
 Xdrv XA XB GV GP VDDL VSS nagtick_driver
-Xseq CLKS EN FIRE_V FIRE_P SU CLK32K CLK4K VDD_SEQ VSS nagtick_seq
+Xseq CLKS EN AMP FIRE_V FIRE_P SU CLK32K CLK4K VDD_SEQ VSS nagtick_seq
 .ends nagtick_metered

@@ -6,8 +6,8 @@
 * reset); IBIAS (1 nA sunk); VDD (1.08-1.32 V); VDDL (0.135-0.165 V, the driver's pull-up drains only); VSS.
 .subckt nagtick XA XB CLK32K CLK4K EN IBIAS VDD VDDL VSS
 Xcore XA XB CLKS IB_PG IB_SU IBIAS EN VDD VSS nagtick_core
-Xsu XA XB SU IB_SU VDD VDDL VSS nagtick_startup
+Xsu XA XB SU IB_SU AMP VDD VDDL VSS nagtick_startup
 Xpg FIRE_V FIRE_P GV GP IB_PG VDD VSS nagtick_pg
 Xdrv XA XB GV GP VDDL VSS nagtick_driver
-Xseq CLKS EN FIRE_V FIRE_P SU CLK32K CLK4K VDD VSS nagtick_seq
+Xseq CLKS EN AMP FIRE_V FIRE_P SU CLK32K CLK4K VDD VSS nagtick_seq
 .ends nagtick
