@@ -52,7 +52,7 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | motional energy rise, smallest of 8 intervals from 100 mV (`whole`) | >= 0 ppm | 1087 | -718 | 3438 | met at tt; open at slow and fast |
 | clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (extra CLKS edges) |
 | intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
-| steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 34.97 | | | open |
+| steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 33.46 | | | open |
 | start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |
 | start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner |
 | injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
@@ -64,14 +64,15 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | crystal alone, decay error against 2 pi/Q (`xtal`, project row) | within 1 % | -0.006 % | | | met |
 
 The power figure and the split below are from a `signoff sim` run of the whole bench at tt on this circuit
-(schematic, with the slicer's EN-low switches); the other figures of the table come from an earlier CI run of
+(schematic, with the slicer's EN-low switches, the three-flip-flop sequencer and the start-up detector); the other figures of the table come from an earlier CI run of
 the first cut, before the pulse generator and the driver were redrawn, and each CI run's
 build/signoff/nagtick/spec/table.md has the current ones. Power at typical beside the error budget's split
 (`make budget`, which reads the kit's typical Liberty for the sequencer): the budget expects 13.2 nW (IBIAS
 pin 0.5, analog blocks 2.5 as planned, driver 0.07, sequencer 9.0 from the Liberty, output loads 1.06,
-start-up off 0.05). The whole bench measures 34.97 nW: VDD 34.58 nW, VDDL 0.326 nW, IBIAS pin 0.069 nW; of
-VDD, the core (bias tree and slicer) takes 25.40 nW, the sequencer 8.77 nW with its output loads, the pulse
-generator 0.392 nW and the start-up amplifier (off) 0.021 nW. The core's share is the first cut's comparator
+start-up off 0.05). The whole bench measures 33.46 nW:
+VDD 33.06 nW, VDDL 0.326 nW, IBIAS pin 0.069 nW; of VDD, the core (bias tree and slicer) takes 24.90 nW, the
+sequencer 7.72 nW with its output loads, the pulse generator 0.391 nW and the start-up block (off)
+0.047 nW. The core's share is the first cut's comparator
 and ramp-direction stage (docs/design-notes.md,
 notes 7 and 36); signoff/pending says what was tried against it.
 
@@ -86,6 +87,9 @@ Single-block benches (schematic, `signoff sim signoff/nagtick.toml BENCH --corne
 | `slicer` | edge errors against XA's peaks / valleys, settled amplitude | -1.62 / -1.18 us | | |
 | `slicer` | lost and extra edges, settled / from the 100 mV start | 0 / 0 lost, 1 / 1 extra (the single CLKS edge after EN rises with the pins at rest) | | |
 | `slicer` | core power (bias tree and slicer) | 16.1 nW | | |
+| `startup_amp` | start-up detector's threshold, over VDDL (0.7-0.8895) | 0.799 | 0.757 | 0.807 |
+| `startup_amp` | the Pierce's settled amplitude over that threshold (>= 1.1) | 2.40 | 3.48 (extrapolated) | 1.80 |
+| `startup_amp` | pins' common mode against VDDL/2 (+-3 mV) | -0.91 mV | -2.13 mV | +2.47 mV |
 | `enable` | EN low mid-frame: last output above VDD/2 after EN's fall | 0.74 ns | 1.18 ns | 0.44 ns |
 | `enable` | EN low: power mid-frame against EN low from the start (within 10 %) | 9.74 / 9.30 nW | 1.23 / 0.23 nW (open) | 277 / 274 nW |
 | `enable` | EN high again: SU high, CLK32K edges from 2 T to 5 T (3) | 1, 3 | 1, 3 | 1, 6 (open) |

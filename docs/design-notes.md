@@ -83,6 +83,34 @@ biased to VDDL/2: an inverter fed from VDDL would need 0.20 V (slow) to 0.035 V 
 - **'Timestep too small' at the SU inverter during the supply ramp** (11 of 60 mismatch samples): the on
   deck, which has no motional branch, uses Gear with reltol 1e-4 and trtol 1.
 
+- **The startup_amp run stopped at the SU fall at tt** ('timestep too small' at SUB): the bench's ideal
+  4 nA sink on IB_SU has no compliance, and when the block's input switch cut it drove IB_SU towards
+  -40 V. Fix: a sink with a compliance edge, i = 4 nA tanh(v / 50 mV) (an lv NMOS mirror there sank 5.8 nA
+  at tt).
+- **The powered operating point failed at slow** (and at tt after small edits; a nodeset on the latch was
+  ignored): the crystal's start source held 137-177 V across Cs, and once Newton failed gmin stepping
+  loaded that node and pushed its current into XB; inside the block, GP (held by its pseudo-resistor) and
+  the divider's taps (0.4 pA through the divider at slow) are held by femtoamps. Fix: the bench's start
+  source is 0 V in the operating point; a stronger divider (W 8 um, L 0.13 um: 3 pA / 90 pA / 3.3 nA at
+  slow / tt / fast). A 0.1 pS shunt on every node was tried and dropped: it moved GP and turned Re Z at
+  slow to +46 kohm. Still fragile: Newton alone never converges there.
+- **AMP rose as SU rose at fast:** the divider's taps rested at VSS with SU low, so the threshold started
+  at 0. A switch that rests the taps at VDDL and VSS mended fast but at slow the subthreshold divider
+  needed about 1 ms to settle (NO reached 0.31 V with the pins at rest); a matched ladder of eight 8 um x
+  8 um capacitors beside it divides the VDDL step at once (NO at most 0.014 V).
+- **The pins' common mode 5.7 / 6.0 / 3.5 mV off VDDL/2** (tt / slow / fast): the fixed-gate clamp across
+  the pins rectified when XB swings about 30 % more than XA (a 17 mV split at fast), and the pin elements
+  rectified at k = 0.64. Fix: no clamp, k = 0.58 (CG 8 um x 8 um); -0.91 / -2.13 / +2.47 mV. The pins
+  settle more slowly without the clamp (5.9 / 3.4 / 2.9 ms in the startup bench, 1.8 / 2.8 / 2.2 ms before).
+- **Threshold 0.89 VDDL at fast with the detector copy driven by a current into the pads:** that drive gives
+  the pins another phase and split than the crystal does (0.78 with ideal pin sources). Fix: the detector
+  copy is a crystal whose envelope rises (a -3.7 Mohm series element).
+- **The slow run stopped at AMP during the supply ramp, and at SUB 30 ns into a 100 ns SU fall** (a 10 ns
+  and a 1 us fall both ran): before the edge SUB, AMPB and NH alternate sign at successive steps with the
+  VDD current (trapezoidal ringing on stiff nodes, kicked through gate capacitance). Workaround in the
+  bench only: SU rises after the supplies are up and falls in 10 ns, like a flip-flop's edge. Open in
+  the block.
+
 ## Pulse generator (ip/pg.sp)
 
 9. **92 uA of static current after the first pulse.** Cause: the positive-feedback pull-down of the ramp
@@ -134,8 +162,9 @@ corner):
     ramp capacitor scaled by 0.83 as well; 47 with ISL from two stacks of seven units, 0.273 nA, against
     the 0.287 nA the slicer was tuned to). On its own bench at tt with 0.273 nA the same slicer kept every
     edge at the settled amplitude (edge errors -0.90 / -0.66 us, 16.6 nW for the core) but gave 4 extra
-    edges from the 100 mV start (edge errors to -7.6 us): the first cut has no margin for its bias. The
-    core-device tree stays until the slicer is replaced; the pulse generator keeps its 2.3 um capacitor.
+    edges from the 100 mV start (edge errors to -7.6 us): the first cut has no margin for its bias (the
+    mechanism: note 42). The core-device tree stays until the slicer holds at fast on the thick-oxide
+    tree; the pulse generator keeps its 2.3 um capacitor.
 35. **The pg bench stopped at fast** ("timestep too small" on the idle valley channel's FB node at the end
     of the first peak pulse) once the ramp capacitor was 2.22 um. Cause: the bench ran at ngspice's default
     trtol (7); the whole bench runs at 1. Fix: trtol=1 in the pg bench; Tpulse at fast reads 0.95 us there
@@ -316,8 +345,8 @@ corner):
     until it took the whole bench's options (chgtol, itl4, abstol); an .ic on SU must name the parent's
     net (v(xdut.SU)), as SU is a port; yosys named bit 2's flop after the CLK4K port it drives (renamed in
     flow/synth.tcl on that branch).
-40. **The start-up detector's figures** (startup_amp bench, schematic, not adopted; signoff/pending
-    `startup_detector`). The Pierce settled at 0.66 VDDL at fast: one diode pair from D to GP conducted
+40. **The start-up detector's first figures** (startup_amp bench, schematic, an earlier revision; the
+    adopted one is in the start-up section above). The Pierce settled at 0.66 VDDL at fast: one diode pair from D to GP conducted
     at the swing's peaks and loaded GP; two pairs in series let it grow to 0.97 VDDL and more. The
     detector's output never rose at fast: its long NMOS mirror diode sat at 22 mV (below 4 UT) at ff,
     70 C; minimum-length mirror devices mend it. A false AMP as SU rose at fast: the long set device leaked
@@ -327,4 +356,23 @@ corner):
     With ideal sources on the pins the threshold is 0.78 / 0.77 VDDL at tt / fast; with the crystal at fast
     0.856, as the pins' mean levels sit 17 mV apart in the differential. Still open: at tt the run stops at
     the SU edge, at slow its operating point fails, and the common mode is 3.3-6.2 mV off VDDL/2.
-
+42. **The first cut's slicer lost its clock on the thick-oxide bias tree** (whole bench at tt, schematic;
+    a scratch copy with the slicer's nodes saved, 28 periods). Symptom: after the first peak pulse every
+    rising CLKS edge came 6.5 us before the lobe's peak; the pins' centre grew from 57 to 76 mV over two
+    pairs, the negative lobe shrank to 6.8 us, shorter than the falling edge's 7.2 us delay, and the third
+    valley pulse fired at the pins' rising crossing. Cause: VC's low level is 0.22-0.30 V (the tail node
+    plus M2's drop), and the minimum core NMOS XDn1 of the ramp-direction C-element conducts the keeper's
+    0.55 nA at VGS 0.20 V, so the C-element read a low VC as high and followed not-CLKS alone: the ramp
+    turned at the falling CLKS edge from about 1.0 V, not VDD. On the core-device tree the same copy shows
+    about 2 us of margin (falling edges 6.6-6.9 us after the crossing in lobes of 9.8, 9.0, 8.6 us); the
+    thick-oxide tree's ISL, about 5 % lower, used it up. Ruled out: the IBIAS line's kick (0.426 to 0.430 V
+    during a pulse), ISL's compliance (0.79-0.82 V) and IB_SU (SU low through the run).
+    Fix, on a branch, not adopted: XDn1 a thick-oxide NMOS (0.55 nA at VGS 0.43 V), faster ramps (MNs 4 um, MPs 12 um). Whole bench at tt on the
+    thick-oxide tree with it: 0 clock slips, 0 pair slips, energy rise at least 1094 ppm, largest centre
+    error 2.39 us, core 17.6 nW (about 25 nW on the core-device tree). Slicer bench at fast: 24 lost and
+    25 extra edges, 139 nW, cause not found, and the enable bench at fast there has CLKS edges of 25.7 ns and 2.2x the
+    power with IBIAS at 0 (schematic): the core-device tree and the unmended slicer stay until fast holds.
+43. **Wider mirror loads slowed the comparator** (scratch slicer bench at tt). 4 um loads put the DIR trip
+    2 us later after a falling crossing and took the power to 21.9 nW; a 1.25x ML2 (to hold VC high with
+    the pins at rest) slowed the falling edges by about 0.5 us in the whole bench, and a variant with MNs
+    3 um, MPs 10 um and that ML2 lost the clock after the second pair (55 slips). Neither kept.

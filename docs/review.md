@@ -50,7 +50,7 @@ signoff/nagtick.toml` as `make test` calls it.
 | # | finding | test or run | status |
 |---|---|---|---|
 | 21 | No fixed coupling resistor serves both fast and slow | the slicer's own bench (`slicer`) prints the coupling corner and the coupled gates' offset; `jitter` at every corner | open: the replica-set coupling comes with the slicer in the specification's structure (signoff/pending `slicer_structure`) |
-| 22 | A hand-over counter breaks the power row | the sequencer clears SU on the start-up block's amplitude detector (port AMP); `seqtr` drives AMP | open: the detector and the AMP input are not yet in the top (signoff/pending `startup_detector`, `handover_count`) |
-| 23 | No start-up amplitude window | `startup` prints the settled amplitude against the detector's threshold at every corner | open (signoff/pending `startup_detector`, `handover`) |
-| 24 | The start-up common mode moves the pulses after hand-over | `startup` prints the pins' common mode against VDDL/2 at every corner | measured: the first cut's common-mode figures are in the first review's line 1; the 3 mV bar is open |
+| 22 | A hand-over counter breaks the power row | the sequencer clears SU on the start-up block's amplitude detector (port AMP); `seqtr` drives AMP | in the design: the start-up block's detector drives AMP into the sequencer, which clears SU at a frame wrap after AMP (`seqtr` at tt, slow, fast; the whole bench at tt keeps its clock with it); the transistor hand-over bench is not built (signoff/pending `handover`) |
+| 23 | No start-up amplitude window | `startup` prints the settled amplitude against the detector's threshold at every corner | met on `startup_amp` (rows `startup_threshold`, `startup_settled_margin`): threshold 0.799 / 0.757 / 0.807 VDDL, settled amplitude 2.40 / 3.48 (extrapolated) / 1.80x it at tt / slow / fast (schematic) |
+| 24 | The start-up common mode moves the pulses after hand-over | `startup` prints the pins' common mode against VDDL/2 at every corner | met on `startup_amp` (row `startup_common_mode`): -0.91 / -2.13 / +2.47 mV at tt / slow / fast (schematic) |
 | 25 | A delay of 0.5 VDD C/I overruns its budget at the crossings | the crossings runs (`make crossings`) | not yet built (signoff/pending `crossings`) |
