@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Figures of the inject bench (bench/inject.sp) from its two runs' samples (inject0.dat, inject1.dat).
+"""Figures of the inject benches (bench/inject.sp, bench/inject_states.sp) from their runs' samples.
 
 Each file holds time, the motional current ils and the driver gate pulses v(xdut.gv), v(xdut.gp). XA's
 valleys are the falling zero crossings of ils, its peaks the rising ones. Each run must hold exactly one
 valley pulse (GV) followed by one peak pulse (GP); their centres (midpoints at VDD/2) are compared with the
 nearest valley and peak.
 
-Printed figures (name = number):
-  centre_v_us, centre_p_us  run 1's valley and peak pulse centre minus the extremum (signed, us)
+inject (inject0.dat) prints:
+  centre_v_us, centre_p_us  the valley and peak pulse centre minus the extremum (signed, us)
   centre_error_us           the larger magnitude of the two (the specification's row)
-  tpulse_us                 the longer of run 1's two gate pulses at VDD/2
-  start_diff_us             largest change of a centre error between run 1 (count 0) and run 2 (count 1)
+  tpulse_us                 the longer of the two gate pulses at VDD/2
+inject_states (--states: inject0.dat and inject1.dat, the pair from two start states) prints:
+  start_diff_us             largest change of a centre error between the two runs (design review 8)
 
-Usage: measure_inject.py [DIR] [--vdd V]  (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD). A missing file, a
-missing column or a run without exactly one pulse of each kind exits with status 1.
+Usage: measure_inject.py [DIR] [--vdd V] [--states]  (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD). A missing
+file, a missing column or a run without exactly one pulse of each kind exits with status 1.
 """
 import argparse
 import os
@@ -56,27 +57,36 @@ def pair(d, vdd):
     return out
 
 
-def measure(d0, d1, vdd):
-    v0, p0, w0 = pair(d0, vdd)
-    v1, p1, _ = pair(d1, vdd)
+def measure(d, vdd):
+    v, p, w = pair(d, vdd)
     return {
-        "centre_v_us": v0 * 1e6,
-        "centre_p_us": p0 * 1e6,
-        "centre_error_us": max(abs(v0), abs(p0)) * 1e6,
-        "tpulse_us": w0 * 1e6,
-        "start_diff_us": max(abs(v1 - v0), abs(p1 - p0)) * 1e6,
+        "centre_v_us": v * 1e6,
+        "centre_p_us": p * 1e6,
+        "centre_error_us": max(abs(v), abs(p)) * 1e6,
+        "tpulse_us": w * 1e6,
     }
+
+
+def measure_states(d0, d1, vdd):
+    v0, p0, _ = pair(d0, vdd)
+    v1, p1, _ = pair(d1, vdd)
+    return {"start_diff_us": max(abs(v1 - v0), abs(p1 - p0)) * 1e6}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("dir", nargs="?", default=None)
     ap.add_argument("--vdd", type=float, default=None)
+    ap.add_argument("--states", action="store_true", help="the inject_states bench's two runs")
     a = ap.parse_args(argv)
     try:
         folder = a.dir or os.environ["SIGNOFF_DIR"]
         vdd = a.vdd if a.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        fig = measure(load(os.path.join(folder, "inject0.dat")), load(os.path.join(folder, "inject1.dat")), vdd)
+        d0 = load(os.path.join(folder, "inject0.dat"))
+        if a.states:
+            fig = measure_states(d0, load(os.path.join(folder, "inject1.dat")), vdd)
+        else:
+            fig = measure(d0, vdd)
     except KeyError as e:
         print(f"measure_inject: {e} is not set and no argument gives it", file=sys.stderr)
         return 1

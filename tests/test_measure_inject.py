@@ -36,19 +36,28 @@ def run_file(tmp_path, name, dv_us=0.0, dp_us=0.0, wv_us=1.0, wp_us=1.0, order=T
 def test_known_answers(tmp_path):
     d0 = mi.load(run_file(tmp_path, "inject0.dat", dv_us=-1.0, dp_us=2.0, wv_us=0.9, wp_us=1.1))
     d1 = mi.load(run_file(tmp_path, "inject1.dat", dv_us=-1.05, dp_us=2.0))
-    f = mi.measure(d0, d1, VDD)
+    f = mi.measure(d0, VDD)
     assert f["centre_v_us"] == pytest.approx(-1.0, abs=0.01)
     assert f["centre_p_us"] == pytest.approx(2.0, abs=0.01)
     assert f["centre_error_us"] == pytest.approx(2.0, abs=0.01)
     assert f["tpulse_us"] == pytest.approx(1.1, abs=0.01)
-    assert f["start_diff_us"] == pytest.approx(0.05, abs=0.005)
+    assert mi.measure_states(d0, d1, VDD)["start_diff_us"] == pytest.approx(0.05, abs=0.005)
+    assert mi.measure_states(d1, d0, VDD)["start_diff_us"] == pytest.approx(0.05, abs=0.005)
+
+
+def test_start_diff_takes_the_larger_change(tmp_path):
+    d0 = mi.load(run_file(tmp_path, "a.dat", dv_us=0.5, dp_us=1.0))
+    d1 = mi.load(run_file(tmp_path, "b.dat", dv_us=0.7, dp_us=0.6))
+    assert mi.measure_states(d0, d1, VDD)["start_diff_us"] == pytest.approx(0.4, abs=0.005)
+    d2 = mi.load(run_file(tmp_path, "c.dat", dv_us=0.1, dp_us=0.9))
+    assert mi.measure_states(d0, d2, VDD)["start_diff_us"] == pytest.approx(0.4, abs=0.005)
 
 
 def test_worse_of_the_two_in_both_orders(tmp_path):
     a = mi.load(run_file(tmp_path, "a.dat", dv_us=-2.2, dp_us=0.3))
     b = mi.load(run_file(tmp_path, "b.dat", dv_us=0.3, dp_us=-2.2))
-    assert mi.measure(a, a, VDD)["centre_error_us"] == pytest.approx(2.2, abs=0.01)
-    assert mi.measure(b, b, VDD)["centre_error_us"] == pytest.approx(2.2, abs=0.01)
+    assert mi.measure(a, VDD)["centre_error_us"] == pytest.approx(2.2, abs=0.01)
+    assert mi.measure(b, VDD)["centre_error_us"] == pytest.approx(2.2, abs=0.01)
 
 
 def test_wrong_order_or_count_fails(tmp_path):
@@ -68,3 +77,11 @@ def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasureError):
         mi.load(p)
     assert mi.main([str(tmp_path / "nowhere"), "--vdd", "1.2"]) == 1
+
+
+def test_states_needs_both_runs(tmp_path):
+    run_file(tmp_path, "inject0.dat")
+    assert mi.main([str(tmp_path), "--vdd", "1.2"]) == 0
+    assert mi.main([str(tmp_path), "--vdd", "1.2", "--states"]) == 1
+    run_file(tmp_path, "inject1.dat", dv_us=0.2)
+    assert mi.main([str(tmp_path), "--vdd", "1.2", "--states"]) == 0
