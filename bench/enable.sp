@@ -5,9 +5,9 @@
 * and CLKS low (bench/slicer_state.inc, bench/seq_state.inc): its pulse pair would come at 7.75 T.
 * Run a: EN falls at 3.5 T (mid-frame, through 10 kohm with a 2 ns edge), stays low for two periods and
 *        rises again at 5.5 T; the run ends at 10.5 T. The crystal runs on throughout.
-* Run b: the same, but EN low from t = 0 until 5.5 T: the circuit's idle power with EN low, over the same
-*        window as run a's.
-* Run c: IBIAS at 0, EN high: 4 periods.     Run d: IBIAS at 2 nA, EN high: 4 periods.
+* Run b: EN low from t = 0 until 5.5 T, the run ends at 5.75 T: the circuit's idle power with EN low, over
+*        the same window as run a's.
+* Run c: IBIAS at 0, EN high: 3.5 periods.   Run d: IBIAS at 2 nA, EN high: 3.5 periods.
 * Each run writes enable_<run>.dat; bench/measure_enable.py prints the figures. Trapezoidal integration,
 * the whole bench's options.
 .include bench/xtal.sp
@@ -57,7 +57,7 @@ let npts_all = npts_all + length(time)
 * run b: EN low from the start (idle)
 alterparam ena=0
 reset
-tran 5n 320.4345703125u 0 100n
+tran 5n 175.47607421875u 0 100n
 let pin = -v(VDD)*i(Vdd) - v(VDDL)*i(Vddl) + v(IBIAS)*i(Vib)
 wrdata enable_b.dat v(EN) v(CLK32K) v(CLK4K) v(xdut.clks) v(xdut.fire_v) v(xdut.fire_p) v(xdut.gv) v(xdut.gp) v(xdut.su) pin
 let npts_all = npts_all + length(time)
@@ -67,13 +67,13 @@ alterparam toff=1
 alterparam ton=2
 alterparam ibias=0
 reset
-tran 5n 122.0703125u 0 100n
+tran 5n 106.8115234375u 0 100n
 let pin = -v(VDD)*i(Vdd) - v(VDDL)*i(Vddl) + v(IBIAS)*i(Vib)
 wrdata enable_c.dat v(EN) v(CLK32K) v(CLK4K) v(xdut.clks) v(xdut.fire_v) v(xdut.fire_p) v(xdut.gv) v(xdut.gp) v(xdut.su) pin
 let npts_all = npts_all + length(time)
 alterparam ibias=2n
 reset
-tran 5n 122.0703125u 0 100n
+tran 5n 106.8115234375u 0 100n
 let pin = -v(VDD)*i(Vdd) - v(VDDL)*i(Vddl) + v(IBIAS)*i(Vib)
 wrdata enable_d.dat v(EN) v(CLK32K) v(CLK4K) v(xdut.clks) v(xdut.fire_v) v(xdut.fire_p) v(xdut.gv) v(xdut.gp) v(xdut.su) pin
 let npts_all = npts_all + length(time)

@@ -40,7 +40,7 @@ HEADER = {"time": "time", "v(en)": "en", "v(clk32k)": "clk32k", "v(clk4k)": "clk
           "v(xdut.fire_v)": "fire_v", "v(xdut.fire_p)": "fire_p", "v(xdut.gv)": "gv", "v(xdut.gp)": "gp",
           "v(xdut.su)": "su", "pin": "pin"}
 OUTPUTS = ("clk32k", "clk4k", "clks", "fire_v", "fire_p", "gv", "gp")
-RUNS = {"a": 10.5 * T, "b": 10.5 * T, "c": 4 * T, "d": 4 * T}
+RUNS = {"a": 10.5 * T, "b": 5.75 * T, "c": 3.5 * T, "d": 3.5 * T}
 
 
 def load(path, t_end):
