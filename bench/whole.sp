@@ -42,12 +42,11 @@ Cl4 CLK4K 0 20f
 .param sq0=0 sq1=1 sq2=1
 .include bench/seq_state.inc
 
-* Trapezoidal integration (Gear damps the crystal). trtol=1, reltol=1e-4 and chgtol=1e-17: with coarser
-* steps trapezoidal ringing flips the flip-flops' slave latches on falling CLKS edges and the count
-* advances on both edges; rshunt=1e13 gives the cells' stacked nodes a floor conductance (about 0.14 pW a
-* node), which bench/xtal.sp cancels on the crystal's inner nodes; itl4=50 and abstol=1e-14 carried the
-* runs past the pulse edges where they had stopped with 'timestep too small' (docs/design-notes.md, notes 11 to 13).
-.options method=trap trtol=1 chgtol=1e-17 rshunt=1e13 reltol=1e-4 itl4=50 abstol=1e-14
+* trapezoidal integration, since Gear damps the crystal. reltol=1e-4 and chgtol=1e-17 keep a CLKS edge out
+* of a single step, where trapezoidal ringing flips the flip-flops' slave latches; rshunt gives the cells'
+* stacked nodes a floor conductance and bench/xtal.sp cancels it on the crystal's inner nodes; itl4 and
+* abstol carry the runs past the pulse edges (docs/design-notes.md, notes 11 to 13, 21 and 44).
+.options method=trap trtol=3 chgtol=1e-17 rshunt=1e13 reltol=1e-4 itl4=50 abstol=1e-14
 
 .control
 set wr_singlescale
