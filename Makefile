@@ -54,11 +54,15 @@ seq-quick:
 pytest: $(SEQ_NET)
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; its last line is the verdict
+# every configuration in signoff/, whole; its last line is the verdict. Each run's CPU time (bash's
+# time: signoff and its ngspice runs) and the elapsed time of every ngspice run follow it.
 signoff: $(SEQ_NET)
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; rc=0; time signoff run $$c || rc=$$?; \
+	  echo "== elapsed time of each ngspice run of $$c"; $(PYTHON) bench/run_times.py build/signoff/$$n/spec || exit 1; \
+	  [ $$rc = 0 ] || exit $$rc; \
 	done
 
 pending:
