@@ -104,9 +104,11 @@ On a fresh machine of this project's kind (the EDA tools, the IHP SG13G2 kit und
     make test    # what CI runs (.ci/run): builds from source, runs the tests, runs `signoff run` on every
                  # configuration in signoff/ and prints signoff/pending
 
-`make test` took 79 min on 8 cores in the last clean-clone CI run (the aim is 30 minutes): the whole
-circuit's 65 periods at trtol=1 set it, about 140 000 time points at typical and 266 000 at fast against the
-40 000 of the run-time rule (docs/design-notes.md, notes 21 and 37).
+`make test` prints signoff's CPU time and the elapsed time of every ngspice run, by bench and corner. The
+whole bench sets the run time: its 65 periods at trtol=3 take about 104 000 time points at typical and
+202 000 at fast (scratch runs of the whole bench, schematic; 15 and 25 min alone on one core) against the
+40 000 of the run-time rule (docs/design-notes.md, notes 21, 37, 44 and 45). The mismatch samples run on
+the inject bench, which holds one pulse pair two periods after its start.
 
 Other targets: `make budget` (the error budget: energy, timing, noise and power per block),
 `make tables` (gm/ID tables and docs/gmid.png), `make seq` (the sequencer's gate and SPICE netlists).

@@ -251,6 +251,35 @@ corner):
     which the step control follows whenever an edge disturbs it. Open: the 40 000 row; neither block's
     logic edges alone explain the bursts.
 
+44. **Hundreds of picosecond steps at every logic edge** (scratch copies of the whole bench at tt, the
+    first 100 us, schematic, trtol=1). Symptom: 8 301 time points in 100 us, 3 038 of them steps under
+    5 ps; 340-760 points within 20 ns of each CLKS edge, against about 1 000 for the 100 ns step limit
+    over the whole 100 us. Cause: CLKS falls in about 70 ps and the flip-flops' internal nodes switch in
+    tens of picoseconds (the sequencer's supply current peaks near 150 uA); besides, every kit MOS has an
+    internal gate node behind the contact resistance RINT over its gate area, a time constant near 0.2 ps
+    whatever its size. With reltol=1e-4, chgtol=1e-17 and abstol=1e-14 the step control follows them for
+    about 0.6 ns at 1-5 ps a step. Gear gave more points (11 353), so trapezoidal ringing does not set
+    them. Tries (100 us copies unless said): trtol=7 4 262 points, but the full runs stop with 'timestep
+    too small' (note 21); abstol=1e-12 6 617 points, but with trtol=3 the full run at tt stopped at 22 us,
+    as did chgtol=1e-15 or 1e-16 and reltol=1e-3 (each named ENB in the bias tree; the stops came while
+    the slicer's direction nodes DIR and DIRB slewed through mid-rail). Fix: trtol=3 in the whole and
+    inject benches. Full whole runs, trtol=1 against trtol=3: 139 629 / 103 838 points at tt, 23 345 /
+    22 275 at slow, 265 575 / 202 161 at fast; the tt figures with trtol=3 are 1098.6 ppm (1098.7), 0 clock
+    and pair slips (0), centre error 2.47 us (2.47) and 33.52 nW (33.46), and slow and fast keep their
+    open figures (-718 ppm and 71 slips at slow; 111 slips at fast against 101, where CLKS carries extra
+    edges). The enable bench keeps trtol=1: with trtol=3 its run at slow stopped at 278 us. Open: the
+    40 000 points of row whole_time_points; the edges' cost goes with the logic's edges and the
+    first-cut slicer, both being redrawn.
+45. **CI past its ceiling on two cores** (the benches as they were: whole 65 periods, inject two runs of
+    9 periods each with ten mismatch samples a corner, enable four runs of 29 periods in all). The inject
+    bench ran 33 times and took most of the time. Fix: inject runs one pulse pair two periods after its
+    start (3.5 periods) and carries the mismatch samples; the start-state figure moved to its own bench,
+    inject_states (the same pair from two and from three periods before it); the enable bench's idle run
+    ends a quarter period after EN rises and the bias runs last 3.5 periods. Design review 7's droop over
+    a free frame is read in the whole bench, which prints the centre error of every pulse after seven
+    free periods (row whole_centre_drift). Each CI run prints the elapsed time of every ngspice run and
+    signoff's CPU time.
+
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
 16. **Wrong node order from placeholder cells read from the Liberty** (inputs first). Fix: placeholders

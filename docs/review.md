@@ -17,8 +17,8 @@ signoff/nagtick.toml` as `make test` calls it.
 | 4 | Logic power under-budgeted | `model/budget.py` reads the Liberty; `whole` prints `power_vdd_nw`; `seqtr` prints the sequencer's power | measured: the sequencer takes 9.75 nW in `seqtr` at tt, budget.py's Liberty figure 9.0 nW; the power row is open |
 | 5 | Decap fill leaks tens of nW unseen | the flow script's leakage sum over every instance | not yet: the flow is not built (signoff/pending) |
 | 6 | The valley pulse shifts XA's centre | `whole` prints the centre error of every pulse from the 100 mV start; `inject` prints valley and peak apart | measured in CI; the slicer's ramp direction holds until its edge comes (docs/design-notes.md, notes 5 and 6) |
-| 7 | Pin leakage droops the common mode | `inject` runs a free frame before its pair; `whole` prints every pulse's centre error; `startup_off` prints the start-up amplifier's leakage into each pin (rows `startup_off_leak_xa`, `_xb`, 5 pA at every corner) | partly: the start-up share is in CI (0.12 / 0.03 / 0.26 pA at tt / slow / fast); the driver's share at fast is not measured (signoff/pending) |
-| 8 | Benches start from states the circuit never reaches | `whole` reads the start amplitude back (row `whole_start_amplitude`, 100 +- 2 mV); `inject` from two start states (row `inject_start_states`, 0.1 us) | in CI |
+| 7 | Pin leakage droops the common mode | `whole` prints the centre error of every pulse, each after seven free periods (row `whole_centre_drift`); `inject` runs its pair two periods after its start, for run time (docs/design-notes.md, note 45); `startup_off` prints the start-up amplifier's leakage into each pin (rows `startup_off_leak_xa`, `_xb`, 5 pA at every corner) | partly: the start-up share is in CI (0.12 / 0.03 / 0.26 pA at tt / slow / fast); the driver's share at fast is not measured (signoff/pending) |
+| 8 | Benches start from states the circuit never reaches | `whole` reads the start amplitude back (row `whole_start_amplitude`, 100 +- 2 mV); `inject_states` from two start states (row `inject_start_states`, 0.1 us) | in CI |
 | 9 | A lost clock is permanent | the reset test in Icarus; a model record of a VDDL dip recovered by EN | not yet: the reset test and the model are not built (signoff/pending); EN low while VDD ramps is stated in the README |
 | 10 | Pulse-width spread overspends the timing budget | `inject` prints `tpulse_us` (row `inject_tpulse`, 0.8-1.2 us, every corner) | in CI |
 | 11 | Numerical damping | `xtal` bench: free decay against 2 pi/Q (row `xtal_decay`, within 1 %) | in CI |
@@ -41,7 +41,7 @@ signoff/nagtick.toml` as `make test` calls it.
 | 15 | Slow: the clock stops after the first pair | `whole` at slow (rows `whole_*` at every corner); `inject` at slow | open: the slicer is not yet centred over the corners (signoff/pending) |
 | 16 | Fast: extra clock edges | `whole` at fast | open (signoff/pending) |
 | 17 | Pulse centres drift from the 100 mV start | `whole` prints every pulse's centre (project row `whole_centre_drift`) | measured, open (signoff/pending) |
-| 18 | Trapezoidal ringing and run time | `whole` prints its time points (project row `whole_time_points`, 40 000); docs/design-notes.md, note 37 (where the points go; a damping option tried and rejected) | measured, open (signoff/pending) |
+| 18 | Trapezoidal ringing and run time | `whole` prints its time points (project row `whole_time_points`, 40 000); docs/design-notes.md, notes 37 and 44 (where the points go: picosecond steps at each logic edge; trtol=3 adopted, looser tolerances stop the runs); each CI run prints the elapsed time of every ngspice run (note 45) | measured, open (signoff/pending) |
 | 19 | Mismatch samples without an operating point | `inject` with ten samples a corner (row `injection_centre_mismatch`) | not yet: the samples run with the extracted core, which is not drawn (signoff/pending) |
 | 20 | The bootstrapped PG is not built | `pg` prints Tpulse, the highest gate voltage (row `pg_gate_voltage`, 1.65 V) and the pins' leakage with the driver off at fast (row `pg_pin_leakage`, 20 pA) | measured; the bootstrap stays listed with its measured reason (signoff/pending `pg_bootstrap`) |
 
