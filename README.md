@@ -120,5 +120,5 @@ signoff/pending, with its reason. signoff/pending is the one list of what is not
 ## Documents
 
 - docs/design-notes.md: each design failure met, with its cause and fix.
-- docs/review.md: the findings of the design reviews of the plan, each with the test or run that shows it.
+- doc/design_review.rst: the findings of the design reviews of the plan, each with the test or run that shows it.
 - docs/gmid.png: gm/ID against current density for sg13_lv_nmos and sg13_lv_pmos (tt, 27 C, ngspice).
