@@ -104,8 +104,10 @@ On a fresh machine of this project's kind (the EDA tools, the IHP SG13G2 kit und
     make test    # what CI runs (.ci/run): builds from source, runs the tests, runs `signoff run` on every
                  # configuration in signoff/ and prints signoff/pending
 
-`make test` prints signoff's CPU time and the elapsed time of every ngspice run, by bench and corner. The
-whole bench sets the run time: its 65 periods at trtol=3 take about 104 000 time points at typical and
+`make test` prints signoff's CPU time and the elapsed time of every ngspice run, by bench and corner. A
+clean-clone `bash .ci/run` on two cores (taskset) took 53 min, 96 min of CPU for signoff: the whole bench
+2 526 s of it, the inject bench's 33 runs 1 729 s, enable 873 s, inject_states 396 s, startup_amp 194 s,
+the rest under 40 s. The whole bench sets the run time: its 65 periods at trtol=3 take about 104 000 time points at typical and
 202 000 at fast (scratch runs of the whole bench, schematic; 15 and 25 min alone on one core) against the
 40 000 of the run-time rule (docs/design-notes.md, notes 21, 37, 44 and 45). The mismatch samples run on
 the inject bench, which holds one pulse pair two periods after its start.
