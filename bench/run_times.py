@@ -52,7 +52,7 @@ def report(table):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print(__doc__.strip().splitlines()[-3], file=sys.stderr)
+        print("usage: run_times.py SPEC_DIR", file=sys.stderr)
         return 1
     try:
         lines = report(runs(argv[0]))

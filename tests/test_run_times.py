@@ -41,3 +41,4 @@ def test_missing_log_or_empty_folder_fails(tmp_path):
         rt.runs(str(tmp_path))
     assert rt.main([str(tmp_path)]) == 1
     assert rt.main([str(tmp_path / "nowhere")]) == 1
+    assert rt.main([]) == 1
