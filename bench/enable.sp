@@ -41,7 +41,8 @@ Cl4 CLK4K 0 20f
 .param sq0=0 sq1=0 sq2=0
 .include bench/seq_state.inc
 
-* the whole bench's options (bench/whole.sp says why)
+* the whole bench's options (bench/whole.sp says why) but trtol=1: with trtol=3 the run at slow
+* stopped with 'timestep too small' (docs/design-notes.md, note 44)
 .options method=trap trtol=1 chgtol=1e-17 rshunt=1e13 reltol=1e-4 itl4=50 abstol=1e-14
 
 .control

@@ -22,7 +22,7 @@ Cl4 CLK4K 0 20f
 
 .ic v(XA)={vcm} v(XB)={vcm} v(xxtal.m2)={vcm+xtal_i0_settled*36k}
 .include bench/slicer_state.inc
-* sequencer: injection mode, count sq (bench/seq_state.inc: the valley pulse comes at (7 - sq) T)
+* sequencer: injection mode, count sq (bench/seq_state.inc: the valley pulse comes near (6.75 - sq) T)
 .param sq0={sq-2*floor(sq/2)} sq1={floor(sq/2)-2*floor(sq/4)} sq2={floor(sq/4)}
 .include bench/seq_state.inc
 
