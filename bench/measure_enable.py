@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the enable bench (bench/enable.sp) from its four runs (enable_a.dat ... enable_d.dat).
+"""Figures of the enable benches: bench/enable.sp (enable_a.dat, enable_b.dat) and, with --bias,
+bench/enable_bias.sp (bias_1.dat, bias_0.dat, bias_2.dat).
 
 Each file holds time and, by name: v(en), v(clk32k), v(clk4k), v(xdut.clks), v(xdut.fire_v),
 v(xdut.fire_p), v(xdut.gv), v(xdut.gp), v(xdut.su) and pin, the power into the VDD, VDDL and IBIAS pins.
@@ -15,15 +16,14 @@ Run a (EN falls mid-frame, rises two periods later), run b (EN low from the star
   off_excess_pct  (off_power - idle_power) / idle_power in %: current above idle after EN falls
   restart_su      1 if SU is above VDD/2 half a period after EN rises (start-up mode again), else 0
   restart_edges   CLK32K rising edges from 2 T to 5 T after EN rises (3 when the clock has come back)
-Runs c and d (IBIAS at 0 and at 2 nA, EN high) against run a before EN falls (IBIAS 1 nA), each over the
-window T .. 3.25 T:
+--bias: the runs with IBIAS at 1 nA, 0 and 2 nA (EN high), each over the window T .. 3 T:
   ibias1_power_nw, ibias0_power_nw, ibias2_power_nw
   ibias0_ratio    ibias0_power / ibias1_power (no crowbar without bias: at most 1)
   ibias2_ratio    ibias2_power / ibias1_power (twice the bias: at most 2)
-  ibias_clks_mid_ns  longest time CLKS spends in one go between 10 % and 90 % of VDD in runs c and d
+  ibias_clks_mid_ns  longest time CLKS spends in one go between 10 % and 90 % of VDD at 0 and 2 nA
                   (CLKS held low or running with sharp edges, never stalled mid-rail)
 
-Usage: measure_enable.py [DIR] [--vdd V]  (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD). A missing file or
+Usage: measure_enable.py [DIR] [--vdd V] [--bias]  (defaults: $SIGNOFF_DIR, $SIGNOFF_VDD). A missing file or
 column, a non-finite sample, a run too short, or EN without its edges exits with status 1.
 """
 import argparse
@@ -40,7 +40,8 @@ HEADER = {"time": "time", "v(en)": "en", "v(clk32k)": "clk32k", "v(clk4k)": "clk
           "v(xdut.fire_v)": "fire_v", "v(xdut.fire_p)": "fire_p", "v(xdut.gv)": "gv", "v(xdut.gp)": "gp",
           "v(xdut.su)": "su", "pin": "pin"}
 OUTPUTS = ("clk32k", "clk4k", "clks", "fire_v", "fire_p", "gv", "gp")
-RUNS = {"a": 10.5 * T, "b": 5.75 * T, "c": 3.5 * T, "d": 3.5 * T}
+RUNS = {"a": 9.5 * T, "b": 4.75 * T}
+BIAS_RUNS = {"1": 3.125 * T, "0": 3.125 * T, "2": 3.125 * T}
 
 
 def load(path, t_end):
@@ -71,7 +72,7 @@ def longest_mid(t, x, lo, hi):
 
 
 def measure(runs, vdd):
-    a, b, c, e2 = runs["a"], runs["b"], runs["c"], runs["d"]
+    a, b = runs["a"], runs["b"]
     half = 0.5 * vdd
     falls = crossings(a["time"], a["en"], half, rising=False)
     rises = crossings(a["time"], a["en"], half, rising=True)
@@ -104,17 +105,22 @@ def measure(runs, vdd):
     fig["restart_su"] = int(np.interp(tr + 0.5 * T, t, a["su"]) > half)
     up = crossings(t, a["clk32k"], half, rising=True)
     fig["restart_edges"] = int(np.sum((up > tr + 2 * T) & (up <= tr + 5 * T)))
-    p1 = average(a, "pin", T, 3.25 * T)
-    if p1 <= 0:
-        raise MeasureError(f"run a: power {p1:.3g} W before EN falls is not positive")
-    for k, r in (("0", c), ("2", e2)):
+    return fig
+
+
+def measure_bias(runs, vdd):
+    half = 0.5 * vdd
+    fig = {}
+    for k, r in runs.items():
         if crossings(r["time"], r["en"], half, rising=False).size:
             raise MeasureError(f"run with IBIAS {k} nA: EN falls")
-        fig[f"ibias{k}_power_nw"] = average(r, "pin", T, 3.25 * T) * 1e9
-    fig["ibias1_power_nw"] = p1 * 1e9
+        fig[f"ibias{k}_power_nw"] = average(r, "pin", T, 3 * T) * 1e9
+    if fig["ibias1_power_nw"] <= 0:
+        raise MeasureError(f"power {fig['ibias1_power_nw']:.3g} nW at 1 nA is not positive")
     fig["ibias0_ratio"] = fig["ibias0_power_nw"] / fig["ibias1_power_nw"]
     fig["ibias2_ratio"] = fig["ibias2_power_nw"] / fig["ibias1_power_nw"]
-    fig["ibias_clks_mid_ns"] = 1e9 * max(longest_mid(r["time"], r["clks"], 0.1 * vdd, 0.9 * vdd) for r in (c, e2))
+    fig["ibias_clks_mid_ns"] = 1e9 * max(longest_mid(runs[k]["time"], runs[k]["clks"], 0.1 * vdd, 0.9 * vdd)
+                                         for k in ("0", "2"))
     return fig
 
 
@@ -122,6 +128,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("dir", nargs="?", default=None)
     ap.add_argument("--vdd", type=float, default=None)
+    ap.add_argument("--bias", action="store_true", help="the enable_bias bench's runs")
     a = ap.parse_args(argv)
     try:
         folder = a.dir or os.environ["SIGNOFF_DIR"]
@@ -130,8 +137,12 @@ def main(argv=None):
         print(f"measure_enable: {e} is not set and no argument gives it", file=sys.stderr)
         return 1
     try:
-        runs = {k: load(os.path.join(folder, f"enable_{k}.dat"), t_end) for k, t_end in RUNS.items()}
-        fig = measure(runs, vdd)
+        if a.bias:
+            runs = {k: load(os.path.join(folder, f"bias_{k}.dat"), t_end) for k, t_end in BIAS_RUNS.items()}
+            fig = measure_bias(runs, vdd)
+        else:
+            runs = {k: load(os.path.join(folder, f"enable_{k}.dat"), t_end) for k, t_end in RUNS.items()}
+            fig = measure(runs, vdd)
     except MeasureError as e:
         print(f"measure_enable: {e}", file=sys.stderr)
         return 1

@@ -25,14 +25,15 @@ def square(t, edge=1e-9):
 
 
 def run(kind, late=None, mid=None, p_run=5e-9, p_off=2e-9, clks_edge=1e-9, su_after=True, restart=True):
-    """One run's columns. kind a: EN falls at 3.5 T and rises at 5.5 T; b: EN low until 5.5 T; c, d: EN high.
+    """One run's columns. kind a: EN falls at 2.5 T and rises at 4.5 T; b: EN low until 4.5 T; 1, 0, 2: EN high
+    (the enable_bias runs).
     late maps an output to how long after EN's fall it stays high (s); mid holds one output at VDD/2."""
-    t_end = me.RUNS[kind]
+    t_end = {**me.RUNS, **me.BIAS_RUNS}[kind]
     edges = np.arange(0, t_end, T / 2) + 0.25 * T
     fine = (edges[:, None] + np.linspace(0, 25e-9, 251)[None, :]).ravel()
     t = np.unique(np.concatenate((np.linspace(0, t_end, 40001), fine)))
     t = t[t <= t_end]
-    tf, tr = 3.5 * T, 5.5 * T
+    tf, tr = 2.5 * T, 4.5 * T
     if kind == "a":
         en = np.where((t >= tf) & (t < tr), 0.0, VDD)
         low = (t >= tf + 0.2e-6) & (t < tr)
@@ -62,27 +63,34 @@ def run(kind, late=None, mid=None, p_run=5e-9, p_off=2e-9, clks_edge=1e-9, su_af
     return t, cols
 
 
+def fname(kind):
+    return f"enable_{kind}.dat" if kind in me.RUNS else f"bias_{kind}.dat"
+
+
 def write(folder, kind, t, cols, names=None):
     names = names or NAMES
     data = np.column_stack([t] + [cols[n] for n in names])
-    np.savetxt(folder / f"enable_{kind}.dat", data, header="time " + " ".join(names), comments="")
+    np.savetxt(folder / fname(kind), data, header="time " + " ".join(names), comments="")
 
 
-def make(folder, a=None, b=None, c=None, d=None):
-    for kind, kw in (("a", a), ("b", b), ("c", c), ("d", d)):
+def make(folder, a=None, b=None, i1=None, i0=None, i2=None):
+    for kind, kw in (("a", a), ("b", b), ("1", i1), ("0", i0), ("2", i2)):
         t, cols = run(kind, **(kw or {}))
         write(folder, kind, t, cols)
     return str(folder)
 
 
 def figures(folder):
-    runs = {k: me.load(os.path.join(folder, f"enable_{k}.dat"), t_end) for k, t_end in me.RUNS.items()}
-    return me.measure(runs, VDD)
+    runs = {k: me.load(os.path.join(folder, fname(k)), t_end) for k, t_end in me.RUNS.items()}
+    fig = me.measure(runs, VDD)
+    runs = {k: me.load(os.path.join(folder, fname(k)), t_end) for k, t_end in me.BIAS_RUNS.items()}
+    fig.update(me.measure_bias(runs, VDD))
+    return fig
 
 
 def test_known_answers(tmp_path):
-    f = figures(make(tmp_path, a={"p_off": 2.2e-9}, b={"p_off": 2.0e-9}, c={"p_run": 2.5e-9},
-                     d={"p_run": 8e-9}))
+    f = figures(make(tmp_path, a={"p_off": 2.2e-9}, b={"p_off": 2.0e-9}, i1={"p_run": 5e-9},
+                     i0={"p_run": 2.5e-9}, i2={"p_run": 8e-9}))
     assert f["off_ns"] == pytest.approx(200, abs=10)
     assert f["off_rail_pct"] == pytest.approx(0.0, abs=0.01)
     assert f["off_power_nw"] == pytest.approx(2.2, rel=1e-3)
@@ -129,18 +137,31 @@ def test_no_restart(tmp_path):
 def test_slow_clks_in_either_run(tmp_path):
     (tmp_path / "x").mkdir()
     (tmp_path / "y").mkdir()
-    f = figures(make(tmp_path / "x", c={"clks_edge": 20e-9}, d={"clks_edge": 2e-9}))
-    g = figures(make(tmp_path / "y", c={"clks_edge": 2e-9}, d={"clks_edge": 20e-9}))
+    f = figures(make(tmp_path / "x", i0={"clks_edge": 20e-9}, i2={"clks_edge": 2e-9}))
+    g = figures(make(tmp_path / "y", i0={"clks_edge": 2e-9}, i2={"clks_edge": 20e-9}))
     assert f["ibias_clks_mid_ns"] == pytest.approx(16.0, abs=0.5)
     assert g["ibias_clks_mid_ns"] == pytest.approx(16.0, abs=0.5)
 
 
 def test_missing_file_fails(tmp_path):
     make(tmp_path)
-    os.remove(tmp_path / "enable_c.dat")
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "measure_enable.py"), str(tmp_path),
-                        "--vdd", str(VDD)], capture_output=True, text=True)
-    assert r.returncode == 1 and "no file" in r.stderr
+    script = os.path.join(ROOT, "bench", "measure_enable.py")
+    for gone, flags in (("enable_b.dat", []), ("bias_0.dat", ["--bias"])):
+        make(tmp_path)
+        os.remove(tmp_path / gone)
+        r = subprocess.run([sys.executable, script, str(tmp_path), "--vdd", str(VDD)] + flags,
+                           capture_output=True, text=True)
+        assert r.returncode == 1 and "no file" in r.stderr
+
+
+def test_command_prints_each_bench_figures(tmp_path):
+    make(tmp_path, i0={"p_run": 2.5e-9})
+    script = os.path.join(ROOT, "bench", "measure_enable.py")
+    r = subprocess.run([sys.executable, script, str(tmp_path), "--vdd", str(VDD)], capture_output=True, text=True)
+    assert r.returncode == 0 and "restart_edges = 3" in r.stdout and "ibias0_ratio" not in r.stdout
+    r = subprocess.run([sys.executable, script, str(tmp_path), "--vdd", str(VDD), "--bias"], capture_output=True,
+                       text=True)
+    assert r.returncode == 0 and "ibias0_ratio = 0.5" in r.stdout and "restart_edges" not in r.stdout
 
 
 def test_garbled_and_short_files_fail(tmp_path):
@@ -150,9 +171,9 @@ def test_garbled_and_short_files_fail(tmp_path):
     with pytest.raises(me.MeasureError):
         figures(str(tmp_path))
     make(tmp_path)
-    t, cols = run("d")
+    t, cols = run("2")
     keep = t < 2 * T
-    write(tmp_path, "d", t[keep], {k: v[keep] for k, v in cols.items()})
+    write(tmp_path, "2", t[keep], {k: v[keep] for k, v in cols.items()})
     with pytest.raises(me.MeasureError):
         figures(str(tmp_path))
 
@@ -167,7 +188,18 @@ def test_missing_column_fails(tmp_path):
 
 def test_en_without_its_edges_fails(tmp_path):
     make(tmp_path)
-    t, cols = run("c")  # EN high throughout, written as run a
+    t, cols = run("1")  # EN high throughout, written as run a
     write(tmp_path, "a", t[t <= 4 * T], {k: v[t <= 4 * T] for k, v in cols.items()})
+    with pytest.raises(me.MeasureError):
+        figures(str(tmp_path))
+
+
+def test_bias_run_with_en_falling_fails(tmp_path):
+    make(tmp_path)
+    t, cols = run("a")  # EN falls at 2.5 T: cut at the bias runs' length and written as the 1 nA run
+    keep = t <= me.BIAS_RUNS["1"]
+    cols = {k: v[keep] for k, v in cols.items()}
+    cols["v(EN)"] = np.where(t[keep] > 2 * T, 0.0, VDD)
+    write(tmp_path, "1", t[keep], cols)
     with pytest.raises(me.MeasureError):
         figures(str(tmp_path))

@@ -76,7 +76,8 @@ sequencer 7.72 nW with its output loads, the pulse generator 0.391 nW and the st
 and ramp-direction stage (docs/design-notes.md,
 notes 7 and 36); signoff/pending says what was tried against it.
 
-Single-block benches (schematic, `signoff sim signoff/nagtick.toml BENCH --corner C`):
+Single-block benches (schematic, `signoff sim signoff/nagtick.toml BENCH --corner C`; the enable and
+enable_bias lines from such runs of this circuit, EN low from 2.5 T to 4.5 T):
 
 | bench | figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -90,10 +91,10 @@ Single-block benches (schematic, `signoff sim signoff/nagtick.toml BENCH --corne
 | `startup_amp` | start-up detector's threshold, over VDDL (0.7-0.8895) | 0.799 | 0.757 | 0.807 |
 | `startup_amp` | the Pierce's settled amplitude over that threshold (>= 1.1) | 2.40 | 3.48 (extrapolated) | 1.80 |
 | `startup_amp` | pins' common mode against VDDL/2 (+-3 mV) | -0.91 mV | -2.13 mV | +2.47 mV |
-| `enable` | EN low mid-frame: last output above VDD/2 after EN's fall | 0.74 ns | 1.18 ns | 0.44 ns |
-| `enable` | EN low: power mid-frame against EN low from the start (within 10 %) | 9.74 / 9.30 nW | 1.23 / 0.23 nW (open) | 277 / 274 nW |
-| `enable` | EN high again: SU high, CLK32K edges from 2 T to 5 T (3) | 1, 3 | 1, 3 | 1, 6 (open) |
-| `enable` | IBIAS at 0 / 2 nA: power against 1 nA (<= 1 / <= 2) | 0.47 / 0.94 | 0.074 / 1.45 | 1.13 (open) / 0.94 |
+| `enable` | EN low mid-frame: last output above VDD/2 after EN's fall | 0.67 ns | 1.07 ns | 0.46 ns |
+| `enable` | EN low: power mid-frame against EN low from the start (within 10 %) | 11.99 / 11.05 nW | 1.53 / 0.27 nW (open) | 294.7 / 291.3 nW |
+| `enable` | EN high again: SU high, CLK32K edges from 2 T to 5 T (3) | 1, 3 | 1, 4 (open) | 1, 7 (open) |
+| `enable_bias` | IBIAS at 0 / 2 nA: power against 1 nA (<= 1 / <= 2) | 0.434 / 0.930 | 0.065 / 1.093 | 1.147 (open) / 0.932 |
 
 ## Set-up and use
 
@@ -106,7 +107,8 @@ On a fresh machine of this project's kind (the EDA tools, the IHP SG13G2 kit und
 
 `make test` prints signoff's CPU time and the elapsed time of every ngspice run, by bench and corner. A
 clean-clone `bash .ci/run` on two cores (taskset) took 53 min, 96 min of CPU for signoff: the whole bench
-2 526 s of it, the inject bench's 33 runs 1 729 s, enable 873 s, inject_states 396 s, startup_amp 194 s,
+2 526 s of it, the inject bench's 33 runs 1 729 s, enable 873 s (its four runs; since split into enable
+and enable_bias, 258 and 250 s at fast in signoff sim runs beside other runs), inject_states 396 s, startup_amp 194 s,
 the rest under 40 s. The whole bench sets the run time: its 65 periods at trtol=3 take about 104 000 time points at typical and
 202 000 at fast (scratch runs of the whole bench, schematic; 15 and 25 min alone on one core) against the
 40 000 of the run-time rule (docs/design-notes.md, notes 21, 37, 44 and 45). The mismatch samples run on

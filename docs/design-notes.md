@@ -279,6 +279,11 @@ corner):
     a free frame is read in the whole bench, which prints the centre error of every pulse after seven
     free periods (row whole_centre_drift). Each CI run prints the elapsed time of every ngspice run and
     signoff's CPU time.
+    The enable bench then took 434 s at fast in the clean-clone CI run on two cores (run a 220 s, run b
+    28 s, the IBIAS runs 95 and 90 s), over the five minutes a short bench may take. Fix: the IBIAS runs
+    moved to their own bench, enable_bias (1 nA, 0 and 2 nA, 3.125 periods each, power over the second and
+    third periods), so that each ratio is read against a 1 nA run of the same length; run a's EN falls at
+    2.5 T instead of 3.5 T (the window before the fall held the old 1 nA reference) and run b ends at 4.75 T.
 
 ## Sequencer (rtl/nagtick_seq.sv, flow/synth.tcl)
 
