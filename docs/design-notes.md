@@ -269,7 +269,10 @@ corner):
     open figures (-718 ppm and 71 slips at slow; 111 slips at fast against 101, where CLKS carries extra
     edges). The enable bench keeps trtol=1: with trtol=3 its run at slow stopped at 278 us. Open: the
     40 000 points of row whole_time_points; the edges' cost goes with the logic's edges and the
-    first-cut slicer, both being redrawn.
+    first-cut slicer, both being redrawn. A later try (scratch copies of the whole bench at tt, the
+    first 100 us, trtol=3, schematic): the sequencer fed from 0.6 V instead of VDD, as the logic rail
+    will feed it, gave 5 464 time points against 5 431 from VDD: slower logic edges don't save the
+    points, so the logic's rail alone won't bring the run to 40 000.
 45. **CI past its ceiling on two cores** (the benches as they were: whole 65 periods, inject two runs of
     9 periods each with ten mismatch samples a corner, enable four runs of 29 periods in all). The inject
     bench ran 33 times and took most of the time. Fix: inject runs one pulse pair two periods after its
