@@ -91,6 +91,7 @@ enable_bias lines from such runs of this circuit, EN low from 2.5 T to 4.5 T):
 | `startup_amp` | start-up detector's threshold, over VDDL (0.7-0.8895) | 0.799 | 0.757 | 0.807 |
 | `startup_amp` | the Pierce's settled amplitude over that threshold (>= 1.1) | 2.40 | 3.48 (extrapolated) | 1.80 |
 | `startup_amp` | pins' common mode against VDDL/2 (+-3 mV) | -0.91 mV | -2.13 mV | +2.47 mV |
+| `pins` | mean current into the worse pin over four free periods (<= 20 pA) | 0.95 pA | 0.15 pA | 1666 pA (open) |
 | `enable` | EN low mid-frame: last output above VDD/2 after EN's fall | 0.67 ns | 1.07 ns | 0.46 ns |
 | `enable` | EN low: power mid-frame against EN low from the start (within 10 %) | 11.99 / 11.05 nW | 1.53 / 0.27 nW (open) | 294.7 / 291.3 nW |
 | `enable` | EN high again: SU high, CLK32K edges from 2 T to 5 T (3) | 1, 3 | 1, 4 (open) | 1, 7 (open) |
