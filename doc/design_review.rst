@@ -121,7 +121,7 @@ Review of the first cut
      - measured, open (signoff/pending)
    * - 18
      - Trapezoidal ringing and run time
-     - ``whole`` prints its time points (project row ``whole_time_points``, 40 000); docs/design-notes.md, notes 37 and 44 (where the points go: picosecond steps at each logic edge; trtol=3 adopted, looser tolerances stop the runs); each CI run prints the elapsed time of every ngspice run (note 45)
+     - ``whole`` prints its time points (project row ``whole_time_points``, 40 000); docs/design-notes.md, notes 37 and 44 (where the points go: picosecond steps at each logic edge; trtol=3 adopted, looser tolerances stop the runs); each CI run prints the elapsed time of every ngspice run (note 45); a fourth try, the sequencer fed from 0.6 V, gave 5 464 points in the first 100 us against 5 431 (note 44); the clean-clone CI run of 7c68140 on two cores took 69 min 26 s
      - measured, open (signoff/pending)
    * - 19
      - Mismatch samples without an operating point
@@ -163,3 +163,62 @@ Review of the plan for the second and third pieces of work
      - A delay of 0.5 VDD C/I overruns its budget at the crossings
      - the crossings runs (``make crossings``)
      - not yet built (signoff/pending ``crossings``)
+
+
+Review of the first cut's slicer, tree and logic rail
+-----------------------------------------------------
+
+Work on findings 27-30 and 32-36 sits on the branches slicer-tree (bias tree, slicer) and logic-rail
+(rail, shifters, the sequencer on VDDI), not on main; the status below is main's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - test or run
+     - status
+   * - 26
+     - A bench without a row rots
+     - rows for ``seqtr`` (FIRE edges, order, hand-over, start state), ``gmid`` (slope factor) and ``slicer`` (lost and extra edges, edge errors, core power)
+     - ``seqtr`` and ``gmid`` met at every corner (signoff sim runs, schematic); the ``slicer`` bench stops on this circuit (its sequencer instance lacks AMP), so its rows are listed (signoff/pending); mended on the branch slicer-tree
+   * - 27
+     - The slicer fails at slow and fast
+     - ``slicer`` rows at every corner
+     - open (signoff/pending); a DC-coupled slicer on the branch slicer-tree
+   * - 28
+     - The bias tree leaves saturation at fast
+     - a ``bias`` bench with a row per output
+     - open on main (rows ``pg_tpulse_min``, ``enable_no_bias``); the thick-oxide tree and its bench on the branch slicer-tree
+   * - 29
+     - Symmetric integration cost two slicers
+     - ``slicer`` rows; ``make crossings``
+     - dropped from the plan; ``make crossings`` not built (signoff/pending ``crossings``)
+   * - 30
+     - At 1.2 V the logic leaves about 1 nW for every analog block
+     - ``seqtr`` on VDDI; the whole bench's power row; a power-up run
+     - open (signoff/pending ``power``, ``seq_floor``); the rail, the shifters and seqtr on VDDI on the branch logic-rail
+   * - 31
+     - The files read as reports
+     - read at review
+     - not yet rewritten
+   * - 32
+     - The PMOS comparator can't drive a VDD gate
+     - ``slicer`` rows; the core's power split
+     - open; a second stage on the branch slicer-tree
+   * - 33
+     - A starved stage has no trip point at VR's mid-level
+     - ``slicer`` edge errors; ``make crossings``
+     - open; a ramp read against a divider of VDD on the branch slicer-tree
+   * - 34
+     - The mismatch line is four times smaller than the ramp current's mismatch
+     - ``slicer`` with ten samples a corner; ``inject``'s mismatch row
+     - open (signoff/pending ``injection_centre_mismatch``)
+   * - 35
+     - The power table leaves the core no margin
+     - the whole bench's per-block split; the power row
+     - open (signoff/pending ``power``)
+   * - 36
+     - VDDI is bounded only at slow
+     - a rail bench at every corner with the logic's load
+     - open on main; the rail bench on the branch logic-rail
