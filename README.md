@@ -107,10 +107,10 @@ On a fresh machine of this project's kind (the EDA tools, the IHP SG13G2 kit und
                  # configuration in signoff/ and prints signoff/pending
 
 `make test` prints signoff's CPU time and the elapsed time of every ngspice run, by bench and corner. A
-clean-clone `bash .ci/run` on two cores (taskset) took 53 min, 96 min of CPU for signoff: the whole bench
-2 526 s of it, the inject bench's 33 runs 1 729 s, enable 873 s (its four runs; since split into enable
-and enable_bias, 258 and 250 s at fast in signoff sim runs beside other runs), inject_states 396 s, startup_amp 194 s,
-the rest under 40 s. The whole bench sets the run time: its 65 periods at trtol=3 take about 104 000 time points at typical and
+clean-clone `bash .ci/run` of commit 7c68140 on two cores (taskset, schematic throughout) took 69 min 26 s,
+131 min of CPU for signoff, 7 854 s of ngspice runs: the whole bench 3 255 s of it (1 179 / 155 / 1 922 s at
+tt / slow / fast), the inject bench's 33 runs 2 028 s, inject_states 512 s, enable 558 s, enable_bias 488 s,
+pins 403 s, seqtr 304 s, startup_amp 259 s, the rest under 30 s. The whole bench sets the run time: its 65 periods at trtol=3 take about 104 000 time points at typical and
 202 000 at fast (scratch runs of the whole bench, schematic; 15 and 25 min alone on one core) against the
 40 000 of the run-time rule (docs/design-notes.md, notes 21, 37, 44 and 45). The mismatch samples run on
 the inject bench, which holds one pulse pair two periods after its start.
