@@ -53,7 +53,7 @@ its job there, and the slow and fast corners are open (signoff/pending).
 | clock slips, CLK32K and CLK4K against crystal periods (`whole`) | 0 edges | 0 | 71 | 101 | met at tt; open at slow (clock stops) and fast (extra CLKS edges) |
 | intervals without one valley then one peak pulse (`whole`) | 0 | 0 | 7 | 8 | met at tt; open at slow and fast |
 | steady-state power, start-up amplifier off (`whole`) | <= 10 nW (tt only) | 33.46 | | | open |
-| start-up amplifier, Re Z at the pins (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |
+| start-up amplifier, Re Z at the pins, IB_SU an ideal 4 nA sink (`startup`) | <= -180 kohm | -299 | -330 | -370 | met at every corner |
 | start-up amplifier off, leakage into each pin (`startup_off`, project row) | <= 5 pA | 0.12 | 0.03 | 0.26 | met at every corner |
 | injection centre to extremum, worse pulse (`inject`) | <= 2.5 us (extracted) | 0.86 | 3.5 | no value | open: no layout yet; slow and fast not tuned |
 | pulse centre error, largest of the run from 100 mV (`whole`, project row) | <= 2.5 us | 2.60 | 4.66 | 7.93 | open at every corner: at tt the peak pulses come later each frame (0.84 us at the first pair, 2.60 us at the eighth) |

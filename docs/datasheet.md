@@ -36,9 +36,9 @@ and capacitors at their worst case), fast (ff, 1.32 V, 70 C, VDDL 0.165 V, best 
 | clock slips over 64 periods | whole circuit | 0 | 71 | 101 | 0 | open at slow, fast |
 | intervals without one valley then one peak pulse | whole circuit | 0 | 7 | 8 | 0 | open at slow, fast |
 | power into VDD, VDDL, IBIAS | whole circuit, start-up off | 39.7 nW | | | 10 nW | open |
-| start-up negative resistance Re Z | XA-XB, C0 and pads | -299 kohm | -330 kohm | -370 kohm | <= -180 kohm | met |
+| start-up negative resistance Re Z | XA-XB, C0 and pads; IB_SU an ideal 4 nA sink (startup bench) | -299 kohm | -330 kohm | -370 kohm | <= -180 kohm | met |
 | pins' common mode in start-up | start-up bench | 72.6 mV | 65.9 mV | 82.5 mV | VDDL/2 +- 25 mV | met |
-| start-up amplifier current | SU high | 21.8 nA | 21.5 nA | 26.0 nA | | |
+| start-up amplifier current | SU high; IB_SU an ideal 4 nA sink (startup bench). The core's IB_SU sink runs above 4 nA (signoff/pending, ib_su), so in the top level the block draws more; that current is not measured | 21.8 nA | 21.5 nA | 26.0 nA | | |
 | start-up amplifier off: leakage into each pin | pins at VDDL/2 | 0.12 pA | 0.03 pA | 0.26 pA | 5 pA (plan) | met |
 | start-up amplifier off: supply power | | 20 pW | 1.7 pW | 652 pW | 0.05 nW at tt (plan) | met at tt |
 | injection centre to extremum, worse pulse | inject, settled amplitude | 0.86 us | 3.5 us | no value | 2.5 us (extracted) | open |
